@@ -1,0 +1,144 @@
+"""Bench post-processing."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from aurim import measure, wrdata
+
+RATIO = 2.15
+LOW_END_TOLERANCE_PCT = 5.0
+
+# half the bias current at ss_1v62_m40
+BIAS_FLOOR_A = 2.5e-6
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set; run this through the sign-off tool's bench")
+    return pathlib.Path(folder)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def value_at(x, y, point):
+    if not (x.min() <= point <= x.max()):
+        raise ValueError(f"{point:g} lies outside the sweep {x.min():g} .. {x.max():g}")
+    order = np.argsort(x)
+    return float(np.interp(point, x[order], y[order]))
+
+
+def transfer(folder):
+    names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy",
+             "ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin"]
+    data = wrdata.read(folder / "transfer.dat", names)
+    iin, vout = data["iin"], data["vout"]
+
+    # reference from the load copy
+    load_ohm = float(np.mean(data["copy"])) / (100e-6 / RATIO)
+    reference = load_ohm / RATIO
+    say("load_copy_kohm", load_ohm / 1e3)
+
+    # slope and output error
+    slope = measure.best_fit_slope(iin, vout, 20e-6, 200e-6)
+    say("slope_kohm", slope / 1e3)
+    say("slope_error_pct", measure.slope_error_pct(slope, reference))
+    vout_100 = value_at(iin, vout, 100e-6)
+    error_100 = 100.0 * (vout_100 / (100e-6 * reference) - 1.0)
+    say("transresistance_kohm", vout_100 / 100e-6 / 1e3)
+
+    # check the low end against the same reference
+    low_errors = []
+    for level in (5e-6, 10e-6, 20e-6):
+        error = 100.0 * (value_at(iin, vout, level) / (level * reference) - 1.0)
+        buffer_error = 100.0 * (value_at(iin, vout, level) / value_at(iin, data["load"], level) - 1.0)
+        tag = f"{level * 1e6:.0f}ua"
+        say(f"vout_error_{tag}_pct", error)
+        say(f"buffer_error_{tag}_pct", buffer_error)
+        if level < 20e-6:
+            low_errors.append(error)
+    low_end = measure.worst(low_errors)
+    say("low_end_error_pct", low_end)
+    if abs(low_end) > LOW_END_TOLERANCE_PCT:
+        print(f"output at 5 or 10 uA is {low_end:.3g} % off, so output_error_pct reports it")
+        say("output_error_pct", low_end)
+    else:
+        say("output_error_pct", error_100)
+
+    # headroom
+    for level in (5e-6, 20e-6, 200e-6):
+        tag = f"{level * 1e6:.0f}ua"
+        for name in ("x", "vcasn", "vcasp"):
+            say(f"{name}_v_{tag}", value_at(iin, data[name], level))
+        for name in ("ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin"):
+            say(f"{name}_mv_{tag}", 1e3 * value_at(iin, data[name], level))
+
+
+def falling_edge(time, signal):
+    high = float(signal.max())
+    falling = np.nonzero((signal[:-1] >= high / 2) & (signal[1:] < high / 2))[0]
+    if len(falling) != 1:
+        raise ValueError(f"the signal falls {len(falling)} times, not once")
+    index = falling[0]
+    return float(np.interp(high / 2, [signal[index + 1], signal[index]], [time[index + 1], time[index]]))
+
+
+def wake(folder):
+    data = wrdata.read(folder / "wake.dat", ["time", "pd", "vout", "sense", "load", "copy", "iin"])
+    time, pd, vout = data["time"], data["pd"], data["vout"]
+
+    # PD edge at the macro pin
+    edge = falling_edge(time, pd)
+
+    # expected output from the load copy
+    reference = float(np.mean(data["copy"])) / (100e-6 / RATIO) / RATIO
+    expected = float(data["iin"][-1]) * reference
+    final = float(vout[-1])
+    say("final_error_pct", 100.0 * (final / expected - 1.0))
+    after = time >= edge
+    say("sense_peak_v", float(data["sense"][after].max()))
+    say("load_peak_v", float(data["load"][after].max()))
+    if abs(final / expected - 1.0) > 0.02:
+        print("VOUT did not end within 2 % of its expected value, so settle_us is the run length after PD")
+        say("settle_us", (time[-1] - edge) * 1e6)
+        return
+    say("settle_us", measure.settling_time(time, vout, edge, final, 0.01) * 1e6)
+
+
+def startup(folder):
+    for case in ("pd", "ramp1us", "ramp100us"):
+        data = wrdata.read(folder / f"startup_{case}.dat", ["time", "vdda", "pd", "bias", "injector"])
+        time, bias = data["time"], data["bias"]
+
+        # count from the PD edge or the end of the supply ramp
+        if case == "pd":
+            start = falling_edge(time, data["pd"])
+        else:
+            vdda = data["vdda"]
+            start = float(time[np.nonzero(vdda >= 0.999 * vdda[-1])[0][0]])
+        final = float(bias[-1])
+        say(f"bias_final_{case}_ua", final * 1e6)
+        say(f"injector_final_{case}_ua", float(data["injector"][-1]) * 1e6)
+        if final < BIAS_FLOOR_A:
+            print(f"bias current ends at {final * 1e6:.3g} uA, below {BIAS_FLOOR_A * 1e6:.3g} uA, so start_us is the run length")
+            say("start_us", (time[-1] - start) * 1e6)
+        else:
+            say("start_us", measure.settling_time(time, bias, start, final, 0.05) * 1e6)
+
+
+BENCHES = {"transfer": transfer, "wake": wake, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m aurim.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[0]](run_folder())
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

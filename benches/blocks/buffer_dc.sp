@@ -1,0 +1,100 @@
+buffer dc
+.include spice/aurim_buffer.spice
+
+* corner bias current
+.param ibias_ref = {vdd < 1.7 ? 5u : (vdd > 1.9 ? 19u : 10u)}
+
+* supplies and power-down
+Vsupply vdda 0 {vdd}
+Vsupply_b vdda_b 0 {vdd}
+Vref_supply ref_supply 0 {vdd}
+Vpd pd 0 PWL(0 0 4u 0 4.01u {vdd})
+Vpd_b pd_b 0 PWL(0 {vdd} 4u {vdd} 4.01u 0)
+Vin inp 0 0.2
+
+* bias sinks, the first one turns off with PD as the bias block does
+Iref_a ref_supply ref_a PWL(0 {ibias_ref} 4u {ibias_ref} 4.01u 0)
+XMref_a ref_a ref_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_a ibias_a ref_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref_b ref_supply ref_b {ibias_ref}
+XMref_b ref_b ref_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_b ibias_b ref_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* follower with voltage injection
+Xbuffer_a inp inn_a out_a ibias_a pd pd_b vdda 0 aurim_buffer
+Vinj_a inn_a out_a dc 0 ac 1
+XCload_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* twin with current injection
+Xbuffer_b inp inn_b out_b ibias_b 0 vdda_b vdda_b 0 aurim_buffer
+Vinj_b inn_b out_b dc 0 ac 0
+Iinj_b 0 inn_b dc 0 ac 1
+XCload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+set levels = ( 8.6m 20m 36m 200m 460m )
+set tags = ( _8p6mv _20mv _36mv _200mv _460mv )
+
+* errors, loop gain and headroom at each level
+let k = 1
+while k <= 5
+  set level = $levels[$&k]
+  set tag = $tags[$&k]
+  alter vin dc = $level
+  op
+  let error = (v(out_a)/v(inp) - 1)*100
+  echo "error{$tag}_pct = $&error"
+  let tail_margin = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
+  let pair_vsd = min(@m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vds], @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vds])
+  let pair_margin = min(@m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vdsat], @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_margin{$tag}_v = $&tail_margin"
+  echo "pair_vsd{$tag}_v = $&pair_vsd"
+  echo "pair_margin{$tag}_v = $&pair_margin"
+
+  * Estimate the offset sigma at 200 mV from threshold mismatch, each device referred by its gm.
+  if k = 4
+    let gm_pair = 2*@m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm]
+    let sigma_pair = 5.86m/sqrt(100*0.3)
+    let sigma_bottom = 3.36m/sqrt(15*3)*@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]/gm_pair
+    let sigma_top = 5.86m/sqrt(5*0.5)*@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]/gm_pair
+    let offset_sigma_mv = 1e3*sqrt(2*(sigma_pair^2 + sigma_bottom^2 + sigma_top^2))
+    echo "offset_sigma_mv = $&offset_sigma_mv"
+  end
+
+  ac lin 1 1 1
+
+  * Combine the voltage and current injections by Middlebrook's formula.
+  let tv = -v(out_a)/v(inn_a)
+  let ti = i(vinj_b)/(1 - i(vinj_b))
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_gain = db(loop)
+  let first_stage = db(v(xbuffer_a.stage1)/v(inn_a))
+  echo "loop_gain{$tag}_db = $&loop_gain"
+  echo "first_stage_gain{$tag}_db = $&first_stage"
+  let k = k + 1
+end
+
+* idle current at zero input, then power-down with the bias sink off
+alter vin dc = 0
+save i(vsupply) @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload2.msky130_fd_pr__pfet_01v8[id] v(out_a)
+tran 10n 8u
+let supply = -i(vsupply)
+let tail = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id]
+let stage2 = @m.xbuffer_a.xmload1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmload2.msky130_fd_pr__pfet_01v8[id]
+meas tran supply_idle avg supply from=3u to=4u
+meas tran tail_idle avg tail from=3u to=4u
+meas tran stage2_idle avg stage2 from=3u to=4u
+meas tran supply_off avg supply from=7u to=8u
+meas tran out_off find v(out_a) at=8u
+let idle_ua = supply_idle*1e6
+let tail_ua = tail_idle*1e6
+let stage2_ua = stage2_idle*1e6
+let tail_plus_stage2_ua = (tail_idle + stage2_idle)*1e6
+let powerdown_ua = supply_off*1e6
+echo "idle_ua = $&idle_ua"
+echo "tail_ua = $&tail_ua"
+echo "stage2_ua = $&stage2_ua"
+echo "tail_plus_stage2_ua = $&tail_plus_stage2_ua"
+echo "powerdown_ua = $&powerdown_ua"
+.endc
+.end

@@ -1,0 +1,14 @@
+* AURIM current-sense front end
+.include aurim_bias.spice
+.include aurim_mirror.spice
+.include aurim_fold.spice
+.include aurim_load.spice
+.include aurim_buffer.spice
+
+.subckt aurim IIN VOUT PD VDDA VSS
+Xbias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS aurim_bias
+Xmirror IIN X TRACK VCASN CLAMP VSS aurim_mirror
+Xfold X LOAD VCASP PD_B VDDA aurim_fold
+Xload LOAD VSS aurim_load
+Xbuffer LOAD VOUT VOUT IBIAS PD_BUF PD_B VDDA VSS aurim_buffer
+.ends
