@@ -4,9 +4,10 @@ CONFIG := signoff/aurim.toml
 CORNER ?= tt_1v80_27
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-FRONT_END_BENCHES := transfer psrr wake supply noise
+FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
+BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
-.PHONY: all netlist bench mc wake gradient test pytest signoff layout drc lvs pex clean
+.PHONY: all netlist bench blocks mc wake gradient test pytest signoff layout drc lvs pex clean
 
 all: netlist
 
@@ -19,9 +20,12 @@ spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
 bench: netlist
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
 
+# the ratio_mismatch row's line gives the spread as sigma/mean of the samples
+blocks: netlist
+	$(SIM) $(BLOCK_BENCHES) --corner $(CORNER)
+
 mc: netlist
 	$(SIM) mirror_mc --corner $(CORNER) --samples 30
-	$(PYTHON) -m aurim.spread build/signoff/aurim.sim.mirror_mc/spec/values.csv mirror_mc.ratio
 
 wake: netlist
 	$(SIM) wake --corner $(CORNER)

@@ -120,7 +120,7 @@ def startup(folder):
             start = falling_edge(time, data["pd"])
         else:
             vdda = data["vdda"]
-            start = float(time[np.nonzero(vdda >= 0.999 * vdda[-1])[0][0]])
+            start = float(time[np.nonzero(np.abs(vdda - vdda[-1]) <= 1e-6)[0][0]])
         final = float(bias[-1])
         say(f"bias_final_{case}_ua", final * 1e6)
         say(f"injector_final_{case}_ua", float(data["injector"][-1]) * 1e6)

@@ -14,7 +14,7 @@ option method=gear
 
 * wake from a PD step at 1 us
 save v(vdda) v(pd) @m.xtop.xbias.xb1.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xs5.msky130_fd_pr__nfet_01v8[id]
-tran 2n 6u 0 10n
+tran 2n 7u 0 10n
 let vdda = v(vdda)
 let pd = v(pd)
 let bias = @m.xtop.xbias.xb1.msky130_fd_pr__nfet_01v8[id]

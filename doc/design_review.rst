@@ -21,7 +21,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - The supply-rejection paths add in amplitude, not in power, and node X follows VDDA so that its capacitance to VSS injects ripple current that the fold copies into LOAD.
      - serious
      - Budget split again by amplitude with the node X path included, and the buffer's GBW held at ss_1v62_m40.
-     - psrr at all three corners in CI. The run with 100 fF added at X is not yet run (drawn array).
+     - psrr at all three corners in CI (43.1 dB at ss_1v62_m40 on the schematic). One run outside CI with 100 fF added at X gave 40.1 dB at ss_1v62_m40, a cost of 3.0 dB rather than the 2 dB expected, so the drawn array's capacitance at X must be held near the estimate.
    * - 3
      - A fixed VCASN cannot keep every unit saturated from 20 to 200 uA at ff_1v98_105 and ss_1v62_m40.
      - serious
@@ -31,7 +31,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - A dead bias passes: start-up and wake measures against a final value of zero pass at t = 0, and .ac and .noise decks on a dead operating point read about 46 dB and near-zero noise.
      - serious
      - Every bench checks its operating point before it prints a figure and prints a failing figure otherwise. startup prints the run length when the final bias is too low.
-     - The start-up fault in signoff/aurim.toml. psrr and noise refuse an operating point whose output is more than 2 % off.
+     - The start-up fault in signoff/aurim.toml. psrr and noise refuse an operating point whose output is more than 2 % off, shown by tests/test_dead_bias.py with PD held high. The same test from a .nodeset at the off rails is a listed miss, because ngspice's operating point still finds the running bias.
    * - 5
      - Swapping two units across the centroid changes nothing, so such a layout fault could never fail.
      - serious
@@ -51,7 +51,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - A gradient bench that groups devices by drain net and overwrites delvto drops the half unit's term and the kit's corner shift.
      - moderate
      - Whole stacks are grouped by the cascode's drain net and width, and the gradient is added to the kit's own delvto of both devices, with both signs.
-     - gradient at every corner. The small netlist with a known answer is not yet run.
+     - gradient at every corner, and tests/test_gradient.py on the signed shift of each stack. The run on a small netlist with a known answer is not yet built.
    * - 9
      - A point-symmetric pattern chosen at random differs in second moments by up to 16 pitch squared, which misses the gradient row.
      - moderate

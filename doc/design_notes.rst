@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each entry is a failure met while AURIM was designed, with its cause and the fix that was kept. Figures come from the block benches under benches/blocks or the whole-macro benches, run on the schematic with ``signoff sim`` at the corner named.
+
+Bias
+----
+
+Slow start at ss_1v62_m40
+   The first start-up branch charged its control node through a weak pull-up only, and the bias took 1.06 us to settle after PD fell. The node is now precharged during power-down, lifted by a small MIM capacitor on a fast supply ramp, and the injector is gated by PD_B. The bias_startup block bench settles in 0.56 us at ss_1v62_m40.
+
+VCASN too slow, CLAMP released early
+   The floor current of 0.3 to 0.6 uA needed microseconds to charge the 2.5 pF of cascode gates, and the first detector released the sense clamp with VCASN near 0.4 V. A copy of the core current now boosts VCASN while CLAMP is high, and the detector is scaled from the replica cascode so that it trips about 30 mV below the settled VCASN.
+
+VCASP too high at ss_1v62_m40
+   With the core at 0.7 times its nominal current at ss_1v62_m40, the fold mains had a margin of -3 mV. The replica main was resized for that corner, giving 71 mV.
+
+Bias current spread
+   The constant-gm core gives 7.1, 10.3 and 15.0 uA at ss_1v62_m40, tt_1v80_27 and ff_1v98_105, not the 0.5 to 1.9 times of a strong-inversion core, because its devices run in weak inversion. The buffer was checked at these currents in the whole-macro benches.
+
+Fold
+----
+
+Cascode length
+   Fold cascodes of L = 0.25 um gave a 0.21 % 1:1 error at ff_1v98_105 and -55.8 dB of rejection. L of 0.5 to 0.6 um falls in model bins with an impact-ionisation term that put 3.8 nA into LOAD, 0.17 % at 2.3 uA. The cascodes use L = 0.45 um, which puts VCASP near 0.23 V at ss_1v62_m40 rather than 0.4 V.
+
+Supply rejection through VCASP
+   The fold first reached only -51.5 dB from VDDA to LOAD at 1 MHz. VCASP follows VDDA poorly (-20 to -26 dB) because the core's current moves about 10 %/V with VDDA, and the error reaches LOAD through the drain junction of the output main. The fold mains were cut from 1000 to 600 um^2 of gate, which keeps the gain sigma estimate at 0.72 % or less, and the path fell to -57.6 dB at ss_1v62_m40.
+
+Buffer
+------
+
+Unfolded first stage
+   With the pair's drains on the mirror load, the first stage gave about 31 dB (gm ro of the L = 0.25 um pair is about 35), and at ff_1v98_105 with 8.6 mV in the pair kept only 0.086 V of VSD, a 15 % error. The pair now drives the sources of the NMOS mirror cascodes (a folded cascode), whose cascodes are fed from cascoded PMOS sources.
+
+Second-stage device too small
+   At W/L of 80 the output NMOS sat in deep triode at 8.6 mV, with a stage gain of 0.012 and a 3.7 % error at ff_1v98_105. It is now W/L 400 at L = 0.15 um, with the first stage near 65 dB.
+
+Wake too slow
+   Cascodes of L = 1 um put about 0.5 pF on the buffer's own cascode bias, fed by 1.25 uA, and a first stage parked at VSS let VOUT overshoot to 0.5 V, for 0.33 us at ss_1v62_m40. The cascodes are now L = 0.75 um with 5 uA bias branches, and the first stage and its bias lines are held at their operating rails during power-down (0.20 us).
+
+Phase margin moved by the 2 mV check
+   At 10 mV the margin moved 1.2 to 1.3 degrees when 2 mV was added at INP, from first-stage poles near 50 to 60 MHz at ss_1v62_m40. The nulling resistor was raised to 7.5 kohm, whose zero adds lead, and the move is now below 0.3 degrees.
+
+Benches
+-------
+
+Shared bench diode
+   The stability bench first fed both Middlebrook twins from one reference current, but each sense-source instance carries its own diode, so each twin got half the current and the three levels came out at 5, 100 and 200 mV instead of 10, 200 and 400 mV. Each twin now has its own reference source.
+
+Noise analysis aborted
+   ngspice stopped the .noise analysis with a convergence message when its input source had no AC value. The input source now carries ``ac 1``, and the integrated noise is read from the plot that the analysis leaves current, since the plot's number depends on earlier analyses.
+
+Gradient deck lost the kit's delvto
+   The kit's delvto of each unit was read into vectors, which belong to the plot of one operating point, so every case after the first added its shift to nothing and all cases read the same ratio. The values are now kept as control variables.
+
+Dead bias from a .nodeset
+   A .nodeset at the off rails, with the start-up branch disconnected, does not hold the beta multiplier at zero: ngspice's operating point still finds the running state. The benches' guard is shown instead with PD held high (tests/test_dead_bias.py), and the .nodeset case stays as a listed miss.
