@@ -10,6 +10,7 @@ import sys
 from aurim import measure
 
 GRADIENT_V = 1e-3
+IDEAL_RATIO = 10 / 21.5
 DIRECTIONS = {
     "x": (1.0, 0.0),
     "y": (0.0, 1.0),
@@ -122,6 +123,8 @@ def main():
     # report each case and the worst
     nominal = float(cases.pop("nominal"))
     print(f"ratio_nominal = {nominal:.7g}")
+    if abs(nominal / IDEAL_RATIO - 1.0) > 0.02:
+        raise SystemExit(f"the nominal ratio {nominal:.5g} is more than 2 % from {IDEAL_RATIO:.5g}, so the mirror is not at its operating point")
     shifts = {}
     for name, value in cases.items():
         shifts[name] = 100.0 * (float(value) / nominal - 1.0)

@@ -14,6 +14,10 @@ LOW_END_TOLERANCE_PCT = 5.0
 # half the bias current at ss_1v62_m40
 BIAS_FLOOR_A = 2.5e-6
 
+# VDS - VDSAT of the devices that set the headroom
+MARGINS = ("ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin",
+           "fold_diode_margin", "fold_output_margin", "fold_cascode_margin", "tail_margin")
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -35,7 +39,7 @@ def value_at(x, y, point):
 
 def transfer(folder):
     names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy",
-             "ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin"]
+             *MARGINS]
     data = wrdata.read(folder / "transfer.dat", names)
     iin, vout = data["iin"], data["vout"]
 
@@ -75,7 +79,7 @@ def transfer(folder):
         tag = f"{level * 1e6:.0f}ua"
         for name in ("x", "vcasn", "vcasp"):
             say(f"{name}_v_{tag}", value_at(iin, data[name], level))
-        for name in ("ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin"):
+        for name in MARGINS:
             say(f"{name}_mv_{tag}", 1e3 * value_at(iin, data[name], level))
 
 

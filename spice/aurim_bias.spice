@@ -75,4 +75,8 @@ XK11 CLAMP NOR VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 
 * to charge the cascode gate line; VCASN overshoots by 0.1 to 0.15 V and decays back.
 XG1 BOOST VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1 core copy charges the 2.5 pF cascode gate line in 0.15 us
 XG2 VCASN NOR BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on only while CLAMP is high
+
+* wire loads
+CWVCASP VCASP VSS 30f  $ estimated wire load
+CWTRACK TRACK VSS 20f  $ estimated wire load
 .ends

@@ -58,4 +58,8 @@ XMoff_casn vcasn PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.
 XMoff_casp vcasp PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum switch
 XMoff_mirror mirror PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum switch
 XMoff_out OUT PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ discharges the 2 pF load within a microsecond
+
+* wire loads
+CWOUT OUT VSS 30f  $ estimated wire load
+CWINP INP VSS 15f  $ estimated wire load
 .ends

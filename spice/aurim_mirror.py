@@ -78,7 +78,7 @@ def netlist():
         "",
         "* wire loads",
         "CWSENSE SENSE VSS 60f  $ estimated wire load",
-        "CWOUT OUT VSS 40f  $ estimated wire load",
+        "CWOUT OUT VSS 60f  $ estimated wire load, with the route to the fold",
         "CWVCASN VCASN VSS 50f  $ estimated wire load",
         ".ends",
     ]

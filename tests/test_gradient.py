@@ -73,3 +73,13 @@ def test_deck_adds_signed_gradient_to_kit_value():
     diagonal = 0.005 * math.sqrt(0.5)
     assert lines[4].endswith(f"= $kit{index} + {diagonal:.9g}")
     assert text.count("\nop\n") == 1 + 2 * len(gradient.DIRECTIONS)
+
+
+# Generated netlist
+
+def test_committed_mirror_netlist_is_current():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("writer", ROOT / "spice" / "aurim_mirror.py")
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    assert writer.netlist() == MIRROR, "spice/aurim_mirror.spice is stale; run make netlist"
