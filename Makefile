@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
-.PHONY: all netlist bench blocks mc wake gradient test pytest signoff layout drc lvs pex clean
+.PHONY: all netlist bench blocks mc wake gradient test signoff layout drc lvs pex clean
 
 all: netlist
 
@@ -20,10 +20,10 @@ spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
 bench: netlist
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
 
-# the ratio_mismatch row's line gives the spread as sigma/mean of the samples
 blocks: netlist
 	$(SIM) $(BLOCK_BENCHES) --corner $(CORNER)
 
+# print the ratio spread as the ratio_mismatch row's sigma/mean
 mc: netlist
 	$(SIM) mirror_mc --corner $(CORNER) --samples 30
 
@@ -33,9 +33,7 @@ wake: netlist
 gradient: netlist
 	$(SIM) gradient --corner $(CORNER)
 
-test: pytest signoff
-
-pytest:
+test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

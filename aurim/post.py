@@ -11,8 +11,8 @@ from aurim import measure, wrdata
 RATIO = 2.15
 LOW_END_TOLERANCE_PCT = 5.0
 
-# half the bias current at ss_1v62_m40
-BIAS_FLOOR_A = 2.5e-6
+# half the bias current at ss_1v62_m40, where the core gives 7.1 uA
+BIAS_FLOOR_A = 3.5e-6
 
 # VDS - VDSAT of the devices that set the headroom
 MARGINS = ("ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin",

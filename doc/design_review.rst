@@ -61,7 +61,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - At wake the clamp opens before VCASN exists, so the sense node charges towards vdd_domain and the charge later runs into LOAD.
      - moderate
      - The clamp is released only once VCASN is up.
-     - wake prints the peaks of the sense node and of LOAD.
+     - wake prints the peaks of the sense node and of LOAD. At ss_1v62_m40 on the schematic they reach 1.03 V and 0.95 V at 100 uA, and VOUT still settles in 0.51 us. Wake at 200 uA is not yet run.
    * - 11
      - The buffer's output NMOS leaves saturation near 36 mV, so the low end rests on the first stage's gain.
      - moderate

@@ -61,10 +61,11 @@ Set up the Python environment once:
 python3 -m venv build/venv && . build/venv/bin/activate && pip install numpy scipy pytest matplotlib
 ```
 
-Run the tests and the whole sign-off:
+Run the tests, then the whole sign-off of every configuration in signoff/:
 
 ```
 make test
+make signoff
 ```
 
 ## Make targets
@@ -77,7 +78,8 @@ make test
 | `make wake` | steps PD low with 100 uA flowing and prints the settling time |
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
-| `make test` | runs pytest and `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest suite |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
 `make layout`, `make drc lvs pex` and `python -m aurim.model` come with the drawn array and the model. Until then the make targets stop with a message that names the pending item.
 
