@@ -16,7 +16,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - The kit's long pfet_01v8 needs about 1.15 V of VSG at ss_1v62_m40, so with 200 uA in node X would sit near 0.26 V, below what the output stack needs, and the buffer tail would keep 0.07 V.
      - serious
      - Long fold mains near weak inversion, short fold cascodes, buffer pair of L about 0.25 um, and the PMOS and NMOS diodes of the beta multiplier in different branches.
-     - transfer prints V(X), VCASP and the margins of the fold mains, output cascodes and buffer tail at 200 uA, at every corner.
+     - transfer prints V(X), VCASP and the margins of the fold mains, output cascodes and buffer tail at 200 uA, at every corner. At ss_1v62_m40 on the schematic X sits at 0.454 V, the fold mains keep 71 mV over VDSAT and the buffer tail 97.5 mV, just under the 0.1 V that the plan asks for.
    * - 2
      - The supply-rejection paths add in amplitude, not in power, and node X follows VDDA so that its capacitance to VSS injects ripple current that the fold copies into LOAD.
      - serious
