@@ -21,7 +21,7 @@ The plan of AURIM was reviewed before design work began by reviewers who were gi
      - The supply-rejection paths add in amplitude, not in power, and node X follows VDDA so that its capacitance to VSS injects ripple current that the fold copies into LOAD.
      - serious
      - Budget split again by amplitude with the node X path included, and the buffer's GBW held at ss_1v62_m40.
-     - psrr at all three corners in CI (43.1 dB at ss_1v62_m40 on the schematic). One run outside CI with 100 fF added at X gave 40.1 dB at ss_1v62_m40, a cost of 3.0 dB rather than the 2 dB expected, so the drawn array's capacitance at X must be held near the estimate.
+     - psrr at all three corners in CI (42.4 dB at ss_1v62_m40 on the schematic). One run outside CI with 100 fF added at X, before the buffer and bias wire loads were added, took ss_1v62_m40 from 43.1 dB to 40.1 dB, a cost of 3.0 dB rather than the 2 dB expected, so the drawn array's capacitance at X must be held near the estimate.
    * - 3
      - A fixed VCASN cannot keep every unit saturated from 20 to 200 uA at ff_1v98_105 and ss_1v62_m40.
      - serious

@@ -29,7 +29,7 @@ Instantiate it as `Xaurim IIN VOUT PD VDDA VSS aurim` after `.include spice/auri
 
 ## Results
 
-These figures come from `signoff run signoff/aurim.toml` on the schematic, with every block as transistors and estimated wire loads on the mirror's long nets. The mirror array is not drawn yet, so no figure comes from an extracted layout.
+These figures come from `signoff run signoff/aurim.toml` on the schematic, run by .ci/run in a fresh clone, with every block as transistors and estimated wire loads on the mirror's long nets. The mirror array is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -39,14 +39,14 @@ These figures come from `signoff run signoff/aurim.toml` on the schematic, with 
 | output error at 5 and 10 uA, worst | within 5 % | 0.41 % | 0.38 % | 0.47 % |
 | ratio sigma/mean, 30 mismatch samples at 100 uA | 0.5 % or less | 0.370 % | | |
 | ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.038 % | 0.045 % | 0.032 % |
-| VDDA rejection at 1 MHz | 40 dB or more | 46.1 dB | 43.1 dB | 48.4 dB |
-| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 27.6 dB | 30.5 dB | 24.6 dB |
-| wake settling to 1 % | 2 us or less | 0.34 us | 0.50 us | 0.26 us |
+| VDDA rejection at 1 MHz | 40 dB or more | 45.2 dB | 42.4 dB | 47.4 dB |
+| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 28.2 dB | 31.0 dB | 24.9 dB |
+| wake settling to 1 % | 2 us or less | 0.35 us | 0.51 us | 0.26 us |
 | power-down current | 2 uA or less | | | 0.0036 uA |
 | quiescent current | 200 uA or less | 128 uA | | |
 | output noise, 1 kHz to 1 MHz (stretch) | 100 uV or less | 51.7 uV | 53.8 uV | 48.2 uV |
-| buffer phase margin, worst of 10 mV, 200 mV and full scale | 45 degrees or more | 66.0 deg | 67.6 deg | 61.6 deg |
-| bias start-up, worst of PD step and two supply ramps | 5 us or less | 0.48 us | 0.55 us | 0.38 us |
+| buffer phase margin, worst of 10 mV, 200 mV and full scale | 45 degrees or more | 65.8 deg | 67.4 deg | 61.4 deg |
+| bias start-up, worst of PD step and two supply ramps | 5 us or less | 0.47 us | 0.55 us | 0.38 us |
 | buffer offset sigma, 30 samples (reported only) | none | 2.89 mV | | |
 
 The model of errors and noise, the drawn mirror array with its extraction, and the datasheet are not built yet. They are listed in signoff/pending with every row that is still open.
