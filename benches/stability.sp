@@ -82,7 +82,6 @@ while k <= 3
   echo "vout{$tag}_v = $vout_level"
   echo "loop_gain{$tag}_db = $loop_gain"
   echo "unity_gain{$tag}_mhz = $unity_gain"
-  echo "margin_moved_2mv{$tag}_deg = $moved"
   echo "margin_moved_deg = $moved"
 
   * refuse a dead bias
