@@ -2,47 +2,63 @@
 
 CONFIG := signoff/aurim.toml
 CORNER ?= tt_1v80_27
-PYTHON ?= python3
-SIM := signoff sim $(CONFIG)
+VENV := build/venv
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIM = signoff sim $(CONFIG)
 FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
-.PHONY: all netlist bench blocks mc wake gradient test signoff layout drc lvs pex clean
+# Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners clean
 
 all: netlist
+
+# Python environment
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@echo "make: creating $(VENV) from requirements.txt"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # regenerate the mirror netlist from its slot pattern
 netlist: spice/aurim_mirror.spice
 
 spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
-	$(PYTHON) spice/aurim_mirror.py
+	python3 spice/aurim_mirror.py
 
-bench: netlist
+bench: venv netlist
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
 
-blocks: netlist
+blocks: venv netlist
 	$(SIM) $(BLOCK_BENCHES) --corner $(CORNER)
 
 # print the ratio spread as the ratio_mismatch row's sigma/mean
-mc: netlist
+mc: venv netlist
 	$(SIM) mirror_mc --corner $(CORNER) --samples 30
 
-wake: netlist
+wake: venv netlist
 	$(SIM) wake --corner $(CORNER)
 
-gradient: netlist
+gradient: venv netlist
 	$(SIM) gradient --corner $(CORNER)
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the test command: unit tests, then the whole sign-off
+test: pytest signoff
 
-signoff: netlist
+pytest: venv netlist
+	python3 -m pytest -q tests
+
+signoff: venv netlist
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
-layout drc lvs pex:
+layout drc lvs extract pex:
 	@echo "make $@: the drawn mirror array is not built yet; it stands on signoff/pending" >&2; exit 1
 
 clean:

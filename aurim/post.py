@@ -92,8 +92,12 @@ def falling_edge(time, signal):
     return float(np.interp(high / 2, [signal[index + 1], signal[index]], [time[index + 1], time[index]]))
 
 
-def wake(folder):
-    data = wrdata.read(folder / "wake.dat", ["time", "pd", "vout", "sense", "load", "copy", "iin"])
+# wake levels: the row's own first, then the ends of the range for information
+WAKE_LEVELS = (("100u", ""), ("5u", "_5ua"), ("200u", "_200ua"))
+
+
+def wake_level(folder, level, tag):
+    data = wrdata.read(folder / f"wake_{level}.dat", ["time", "pd", "vout", "sense", "load", "copy", "iin"])
     time, pd, vout = data["time"], data["pd"], data["vout"]
 
     # PD edge at the macro pin
@@ -101,17 +105,24 @@ def wake(folder):
 
     # expected output from the load copy
     reference = float(np.mean(data["copy"])) / (100e-6 / RATIO) / RATIO
-    expected = float(data["iin"][-1]) * reference
+    final_current = float(data["iin"][-1])
+    expected = final_current * reference
     final = float(vout[-1])
-    say("final_error_pct", 100.0 * (final / expected - 1.0))
+    say(f"iin{tag}_ua", final_current * 1e6)
+    say(f"final_error{tag}_pct", 100.0 * (final / expected - 1.0))
     after = time >= edge
-    say("sense_peak_v", float(data["sense"][after].max()))
-    say("load_peak_v", float(data["load"][after].max()))
+    say(f"sense_peak{tag}_v", float(data["sense"][after].max()))
+    say(f"load_peak{tag}_v", float(data["load"][after].max()))
     if abs(final / expected - 1.0) > 0.02:
-        print("VOUT did not end within 2 % of its expected value, so settle_us is the run length after PD")
-        say("settle_us", (time[-1] - edge) * 1e6)
+        print(f"VOUT{tag} did not end within 2 % of its expected value, so settle{tag}_us is the run length after PD")
+        say(f"settle{tag}_us", (time[-1] - edge) * 1e6)
         return
-    say("settle_us", measure.settling_time(time, vout, edge, final, 0.01) * 1e6)
+    say(f"settle{tag}_us", measure.settling_time(time, vout, edge, final, 0.01) * 1e6)
+
+
+def wake(folder):
+    for level, tag in WAKE_LEVELS:
+        wake_level(folder, level, tag)
 
 
 def startup(folder):

@@ -7,10 +7,11 @@ Vdda vdda 0 pwl(0 {supply_start} {ramp} {vdd})
 Vpdin pdin 0 pwl(0 {pd_level * vdd} 1u {pd_level * vdd} 1.001u 0)
 Iref ref 0 100u
 
+.option method=gear
+
 .control
 set wr_vecnames
 set wr_singlescale
-option method=gear
 
 * wake from a PD step at 1 us
 save v(vdda) v(pd) @m.xtop.xbias.xb1.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xs5.msky130_fd_pr__nfet_01v8[id]

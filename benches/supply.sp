@@ -6,6 +6,8 @@ Vdda vdda 0 pwl(0 0 1u {vdd})
 Vpdin pdin 0 pwl(0 0 5u 0 5.001u {vdd})
 Iref ref 0 0
 
+.option method=gear
+
 .control
 save i(vdda) v(xtop.vcasn) v(vout)
 tran 5n 10u 0 20n

@@ -81,34 +81,60 @@ def test_transfer_refuses_short_sweep(tmp_path):
 
 # Wake
 
-def wake_columns(final_scale=1.0, tau=0.2e-6):
+def wake_columns(final_scale=1.0, tau=0.2e-6, level=100e-6):
     time = np.linspace(0.0, 6e-6, 6001)
     pd = np.where(time < 1e-6, 1.8, 0.0)
-    expected = 100e-6 * 4300.0 / RATIO
+    expected = level * 4300.0 / RATIO
     vout = np.where(time < 1e-6, 0.0, expected * final_scale * (1.0 - np.exp(-(time - 1e-6) / tau)))
     ones = np.ones_like(time)
     return {"time": time, "pd": pd, "vout": vout, "sense": 0.7 * ones, "load": vout,
-            "copy": ones * 4300.0 * 100e-6 / RATIO, "iin": 100e-6 * ones}
+            "copy": ones * 4300.0 * 100e-6 / RATIO, "iin": level * ones}
+
+
+def wake_files(folder, **changes):
+    """Write the three levels; changes maps a level to the keyword arguments of its columns."""
+    for name, level in (("100u", 100e-6), ("5u", 5e-6), ("200u", 200e-6)):
+        write(folder / f"wake_{name}.dat", wake_columns(level=level, **changes.get(name, {})))
 
 
 def test_wake_settles_like_one_pole(tmp_path, capsys):
-    write(tmp_path / "wake.dat", wake_columns(tau=0.2e-6))
+    wake_files(tmp_path, **{"100u": {"tau": 0.2e-6}, "5u": {"tau": 0.4e-6}, "200u": {"tau": 0.1e-6}})
     post.wake(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["settle_us"][0] == pytest.approx(0.2 * np.log(100.0), rel=2e-3)
+    assert found["settle_us"] == [pytest.approx(0.2 * np.log(100.0), rel=2e-3)]
+    assert found["settle_5ua_us"] == [pytest.approx(0.4 * np.log(100.0), rel=2e-3)]
+    assert found["settle_200ua_us"] == [pytest.approx(0.1 * np.log(100.0), rel=2e-3)]
+    assert found["iin_5ua_ua"] == [pytest.approx(5.0)]
 
 
 def test_wake_reports_run_length_when_wrong(tmp_path, capsys):
-    write(tmp_path / "wake.dat", wake_columns(final_scale=0.95))
+    wake_files(tmp_path, **{"100u": {"final_scale": 0.95}})
     post.wake(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["settle_us"][0] == pytest.approx(5.0, rel=1e-3)
+    assert found["settle_us"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["settle_5ua_us"][0] < 1.0
+
+
+def test_wake_run_length_at_one_end_only(tmp_path, capsys):
+    wake_files(tmp_path, **{"200u": {"final_scale": 1.03}})
+    post.wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_200ua_us"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["settle_us"][0] < 1.0
+
+
+def test_wake_needs_every_level(tmp_path):
+    wake_files(tmp_path)
+    (tmp_path / "wake_200u.dat").unlink()
+    with pytest.raises(ValueError, match="wake_200u.dat"):
+        post.wake(tmp_path)
 
 
 def test_wake_refuses_two_edges(tmp_path):
     columns = wake_columns()
     columns["pd"] = np.where((columns["time"] < 1e-6) | ((columns["time"] > 3e-6) & (columns["time"] < 4e-6)), 1.8, 0.0)
-    write(tmp_path / "wake.dat", columns)
+    wake_files(tmp_path)
+    write(tmp_path / "wake_100u.dat", columns)
     with pytest.raises(ValueError, match="falls 2 times"):
         post.wake(tmp_path)
 

@@ -22,6 +22,8 @@ XTB tb sense 0 0 sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 
 XTC track vcasn tb 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Vsense vsense 0 {vdd}
 
+.option method=gear
+
 .control
 save vdda i(vdd) i(vib) v(vcasn) v(vcasp) v(clamp)
 

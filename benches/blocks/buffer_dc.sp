@@ -31,6 +31,8 @@ Vinj_b inn_b out_b dc 0 ac 0
 Iinj_b 0 inn_b dc 0 ac 1
 XCload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+.option method=gear
+
 .control
 set levels = ( 8.6m 20m 36m 200m 460m )
 set tags = ( _8p6mv _20mv _36mv _200mv _460mv )

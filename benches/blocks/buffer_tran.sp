@@ -20,6 +20,8 @@ XMsink ibias ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 p
 Xbuffer inp out out ibias pd pd_b vdda 0 aurim_buffer
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+.option method=gear
+
 .control
 save v(out) v(inp)
 tran 0.2n 4.5u 0 0.5n

@@ -21,6 +21,8 @@ Ix2 x2 0 {iout}
 Xfold2 x2 load2 vcasp pd_b vdda aurim_fold
 Vforce load2 0 {vforce}
 
+.option method=gear
+
 .control
 * gain and its threshold-mismatch sigma at three currents
 * The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 600 um^2 each.
