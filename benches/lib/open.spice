@@ -1,10 +1,10 @@
 * AURIM with its inner joins brought out
-* The same blocks as the top level, with the mirror output, the buffer input and the
-* buffer feedback as ports, so that a bench can meter or break them.
-.subckt aurim_open IIN OUT X LOAD INP VOUT INN PD VDDA VSS
+* The same blocks as the top level, with the mirror output, the fold output, the buffer
+* input and the buffer feedback as ports, so that a bench can meter or break them.
+.subckt aurim_open IIN OUT X FOLD LOAD INP VOUT INN PD VDDA VSS
 Xbias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS aurim_bias
 Xmirror IIN OUT TRACK VCASN CLAMP VSS aurim_mirror
-Xfold X LOAD VCASP PD_B VDDA aurim_fold
+Xfold X FOLD VCASP PD_B VDDA aurim_fold
 Xload LOAD VSS aurim_load
 Xbuffer INP INN VOUT IBIAS PD_BUF PD_B VDDA VSS aurim_buffer
 .ends
