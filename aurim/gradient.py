@@ -10,14 +10,16 @@ import sys
 from aurim import measure
 
 GRADIENT_V = 1e-3
-IDEAL_RATIO = 10 / 21.5
+LAYOUT = pathlib.Path("build/gds/aurim_mirror.gds")
+CELL = "aurim_mirror"
 DIRECTIONS = {
     "x": (1.0, 0.0),
     "y": (0.0, 1.0),
     "diagonal": (math.sqrt(0.5), math.sqrt(0.5)),
     "antidiagonal": (math.sqrt(0.5), -math.sqrt(0.5)),
 }
-SLOT = re.compile(r"^x([bc])([a-z])_([mp])(\d+)([mp])(\d+)$", re.I)
+GROUPS = {"SENSE": "reference", "OUT": "output", "TRACK": "tracking", "VSS": "dummy"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def environment(name):
@@ -27,38 +29,121 @@ def environment(name):
     return value
 
 
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
 def subcircuit(text, name):
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
     if not match:
         raise ValueError(f"no .subckt {name} in the netlist")
-    return match[0].replace("\n+", " ").split("\n")
+    return re.sub(r"\n\+", " ", match[0]).split("\n")
 
 
-def stacks(netlist_text):
-    """Unit stacks of the ratio mirror: (slot, side, bottom name, cascode name) for each stack."""
-    devices = {}
-    for line in subcircuit(netlist_text, "aurim_mirror"):
-        words = line.split()
-        if not words or not SLOT.match(words[0]):
-            continue
-        kind, group, sx, x, sy, y = SLOT.match(words[0]).groups()
-        width = float(re.search(r"(?i)\bW=([\d.eE+-]+)", line)[1])
-        slot = ((-1 if sx.lower() == "m" else 1) * int(x), (-1 if sy.lower() == "m" else 1) * int(y))
-        devices.setdefault((group.lower(), slot), {})[kind.lower()] = (words[0].lower(), words[1].upper(), width)
+def label_positions(layout, cell=CELL):
+    """Text labels of the top cell as {lower-case text: (x, y)} in um."""
+    import klayout.db
 
+    if not pathlib.Path(layout).is_file():
+        raise FileNotFoundError(f"{layout} is missing; run make layout")
+    library = klayout.db.Layout()
+    library.read(str(layout))
+    top = library.cell(cell)
+    if top is None:
+        raise ValueError(f"{layout} has no cell {cell}")
+    positions = {}
+    for layer in library.layer_indexes():
+        for shape in top.shapes(layer).each(klayout.db.Shapes.STexts):
+            text = shape.text
+            name = text.string.lower()
+            place = (round(text.x * library.dbu, 4), round(text.y * library.dbu, 4))
+            if positions.setdefault(name, place) != place:
+                raise ValueError(f"label {text.string} sits at two places, {positions[name]} and {place}")
+    return positions
+
+
+def transistors(netlist_text, cell=CELL):
+    """MOS devices of a subcircuit as dicts of name, drain, gate, source and width in um."""
     found = []
-    for (group, slot), pair in devices.items():
-        if set(pair) != {"b", "c"}:
-            raise ValueError(f"stack at {slot} has no bottom or no cascode")
-        _, drain, width = pair["c"]
-        if drain not in ("SENSE", "OUT"):
+    for line in subcircuit(netlist_text, cell)[1:]:
+        words = line.split()
+        if not words or words[0][0].lower() not in "xm" or not any("fet" in word.lower() for word in words[5:6]):
             continue
-        side = "output" if drain == "OUT" else ("half" if width < 10 else "reference")
-        found.append((slot, side, pair["b"][0], pair["c"][0]))
-    counts = {side: sum(1 for stack in found if stack[1] == side) for side in ("output", "reference", "half")}
-    if counts != {"output": 10, "reference": 21, "half": 1}:
-        raise ValueError(f"mirror stacks found {counts}, not 10 output, 21 reference and 1 half")
+        width = re.search(r"(?i)\bw\s*=\s*(\S+)", line)
+        if not width:
+            raise ValueError(f"device {words[0]} gives no width")
+        value = number(width[1])
+        found.append({"name": words[0].lower(), "drain": words[1].upper(), "gate": words[2].upper(),
+                      "source": words[3].upper(), "width": value * 1e6 if value < 1e-3 else value})
     return found
+
+
+def stacks(netlist_text, positions):
+    """Labelled unit stacks, each with its position, group and bottom and cascode names.
+
+    A labelled net joined by two devices is a stack's middle node. The device whose other
+    diffusion lies on VSS is the bottom, the other is the cascode, and the cascode's far
+    diffusion names the group. Extraction orders drain and source arbitrarily, so both ends
+    are read. Dummies stay in the list, since they fill the grid that sets the pitch.
+    """
+    devices = transistors(netlist_text)
+    found = []
+    for net, place in positions.items():
+        touching = [device for device in devices if net.upper() in (device["drain"], device["source"])]
+        if not touching:
+            continue
+        if len(touching) != 2:
+            raise ValueError(f"middle node {net} joins {len(touching)} devices, not 2")
+        far = [device["source"] if device["drain"] == net.upper() else device["drain"] for device in touching]
+        if "VSS" not in far:
+            raise ValueError(f"middle node {net} has no bottom device on VSS")
+
+        if far[0] == "VSS":
+            bottom, cascode, end = touching[0], touching[1], far[1]
+        else:
+            bottom, cascode, end = touching[1], touching[0], far[0]
+        if end not in GROUPS:
+            raise ValueError(f"cascode {cascode['name']} of {net} ends on {end}, not on SENSE, OUT, TRACK or VSS")
+        found.append({"net": net, "position": place, "group": GROUPS[end], "width": cascode["width"],
+                      "bottom": bottom["name"], "cascode": cascode["name"]})
+
+    # mark the narrow reference stack as the half unit
+    reference = [stack for stack in found if stack["group"] == "reference"]
+    if not reference or not any(stack["group"] == "output" for stack in found):
+        raise ValueError("no labelled output or reference stack was found")
+    full = max(stack["width"] for stack in reference)
+    for stack in reference:
+        if stack["width"] < 0.75 * full:
+            stack["group"] = "half"
+    return found
+
+
+def pitch_units(found):
+    """Positions in slot pitches about the centre of the ratio stacks, and the pitch in um."""
+    def spacing(values):
+        steps = sorted({round(b - a, 3) for a, b in zip(sorted(set(values)), sorted(set(values))[1:])})
+        return steps[0] if steps else None
+
+    xs = [stack["position"][0] for stack in found]
+    ys = [stack["position"][1] for stack in found]
+    pitch_x = spacing(xs)
+    pitch_y = spacing(ys) or pitch_x
+    if pitch_x is None:
+        raise ValueError("every stack sits in one column, so the x pitch is unknown")
+    ratio = [stack for stack in found if stack["group"] in ("output", "reference", "half")]
+    centre_x = (min(s["position"][0] for s in ratio) + max(s["position"][0] for s in ratio)) / 2
+    centre_y = (min(s["position"][1] for s in ratio) + max(s["position"][1] for s in ratio)) / 2
+    for stack in found:
+        stack["slot"] = ((stack["position"][0] - centre_x) / pitch_x, (stack["position"][1] - centre_y) / pitch_y)
+    return pitch_x, pitch_y
+
+
+def ideal_ratio(found):
+    width = {group: sum(s["width"] for s in found if s["group"] == group) for group in ("output", "reference", "half")}
+    return width["output"] / (width["reference"] + width["half"])
 
 
 def probe(instance, name):
@@ -87,7 +172,8 @@ def deck(header, netlist, found):
         "let ratio = -i(vout) / i(vin)",
         'echo "case nominal $&ratio"',
     ]
-    devices = [(slot, name) for slot, _, bottom, cascode in found for name in (bottom, cascode)]
+    devices = [(stack["slot"], name) for stack in found if stack["group"] != "dummy"
+               for name in (stack["bottom"], stack["cascode"])]
 
     # keep the kit's delvto as variables, since vectors die with the plot of each op
     for index, (_, name) in enumerate(devices):
@@ -102,11 +188,22 @@ def deck(header, netlist, found):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv):
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    found = stacks(pathlib.Path(netlist).read_text())
-    print(f"gradient: {len(found)} unit stacks read from the netlist")
+    layout = pathlib.Path(argv[0]) if argv else LAYOUT
+
+    # positions from the drawn labels, groups from the netlist's connections
+    positions = label_positions(layout)
+    found = stacks(pathlib.Path(netlist).read_text(), positions)
+    pitch_x, pitch_y = pitch_units(found)
+    counts = {group: sum(1 for s in found if s["group"] == group) for group in ("output", "reference", "half", "tracking")}
+    print(f"gradient: {len(found)} unit stacks from {layout} and the netlist, {counts}, pitch {pitch_x:g} x {pitch_y:g} um")
+    for group in ("output", "reference", "half"):
+        slots = [s["slot"] for s in found if s["group"] == group]
+        if slots:
+            centroid = (sum(x for x, _ in slots) / len(slots), sum(y for _, y in slots) / len(slots))
+            print(f"gradient: {group} centroid at ({centroid[0]:.4f}, {centroid[1]:.4f}) pitches")
 
     # run every direction and sign in one deck
     path = folder / "gradient.sp"
@@ -122,9 +219,10 @@ def main():
 
     # report each case and the worst
     nominal = float(cases.pop("nominal"))
+    ideal = ideal_ratio(found)
     print(f"ratio_nominal = {nominal:.7g}")
-    if abs(nominal / IDEAL_RATIO - 1.0) > 0.02:
-        raise SystemExit(f"the nominal ratio {nominal:.5g} is more than 2 % from {IDEAL_RATIO:.5g}, so the mirror is not at its operating point")
+    if abs(nominal / ideal - 1.0) > 0.02:
+        raise SystemExit(f"the nominal ratio {nominal:.5g} is more than 2 % from {ideal:.5g}, so the mirror is not at its operating point")
     shifts = {}
     for name, value in cases.items():
         shifts[name] = 100.0 * (float(value) / nominal - 1.0)
@@ -133,4 +231,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main(sys.argv[1:])
+    except (OSError, ValueError) as error:
+        sys.exit(f"gradient: {error}")

@@ -1,7 +1,9 @@
 """Gradient bench and slot pattern tests"""
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,45 +36,118 @@ def test_pattern_refuses_overlap(monkeypatch):
         pattern.check()
 
 
-# Netlist reading
+# Known-answer pair
 
-def test_stacks_from_mirror_netlist():
-    found = gradient.stacks(MIRROR)
-    sides = {}
-    for slot, side, bottom, cascode in found:
-        sides.setdefault(side, []).append(slot)
-        assert bottom.startswith("xb") and cascode.startswith("xc")
-    groups = pattern.groups()
-    assert sorted(sides["output"]) == sorted(groups["output"])
-    assert sorted(sides["reference"]) == sorted(groups["reference"])
-    assert sides["half"] == groups["half"]
+PAIR = ROOT / "tests" / "cases" / "gradient_pair.spice"
+PAIR_LABELS = {"S_O_m1p0": (-10.0, 0.0), "S_D_p0p0": (0.0, 0.0), "S_R_p1p0": (10.0, 0.0)}
 
 
-def test_stacks_refuse_missing_cascode():
-    broken = re.sub(r"(?m)^XCO_p5p0 .*\n", "", MIRROR)
-    with pytest.raises(ValueError, match=r"\(5, 0\) has no bottom or no cascode"):
-        gradient.stacks(broken)
+def write_labels(path, labels, cell="aurim_mirror"):
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    layer = layout.layer(68, 5)
+    for text, (x, y) in labels.items():
+        top.shapes(layer).insert(klayout.db.Text(text, klayout.db.Trans(int(x * 1000), int(y * 1000))))
+    layout.write(str(path))
 
 
-def test_stacks_refuse_missing_subcircuit():
-    with pytest.raises(ValueError, match="no .subckt aurim_mirror"):
-        gradient.stacks("* empty\n")
+def test_labels_and_connections_give_groups_and_positions(tmp_path):
+    layout = tmp_path / "pair.gds"
+    write_labels(layout, PAIR_LABELS)
+    found = gradient.stacks(PAIR.read_text(), gradient.label_positions(layout))
+    pitch = gradient.pitch_units(found)
+    by_group = {stack["group"]: stack for stack in found}
+    print("stacks found:", {group: (s["net"], s["slot"], s["bottom"], s["cascode"]) for group, s in by_group.items()})
+    assert pitch == (10.0, 10.0)
+    assert set(by_group) == {"reference", "output", "dummy"}
+    assert by_group["reference"]["net"] == "s_o_m1p0" and by_group["reference"]["slot"] == (-1.0, 0.0)
+    assert by_group["output"]["net"] == "s_r_p1p0" and by_group["output"]["slot"] == (1.0, 0.0)
+    assert (by_group["output"]["bottom"], by_group["output"]["cascode"]) == ("x0", "x5")
+    assert gradient.ideal_ratio(found) == 1.0
 
 
-# Deck text
+def test_missing_layout_fails():
+    with pytest.raises(FileNotFoundError, match="make layout"):
+        gradient.label_positions("build/no/such.gds")
 
-def test_deck_adds_signed_gradient_to_kit_value():
-    found = gradient.stacks(MIRROR)
+
+def test_stack_without_bottom_on_vss_fails(tmp_path):
+    layout = tmp_path / "pair.gds"
+    write_labels(layout, PAIR_LABELS)
+    broken = PAIR.read_text().replace("X0 VSS SENSE S_R_p1p0", "X0 OUT SENSE S_R_p1p0")
+    with pytest.raises(ValueError, match="no bottom device on VSS"):
+        gradient.stacks(broken, gradient.label_positions(layout))
+
+
+def test_deck_adds_signed_gradient_to_kit_value(tmp_path):
+    layout = tmp_path / "pair.gds"
+    write_labels(layout, PAIR_LABELS)
+    found = gradient.stacks(PAIR.read_text(), gradient.label_positions(layout))
+    gradient.pitch_units(found)
     text = gradient.deck("header.spice", "cells.spice", found)
-    devices = [name for _, _, bottom, cascode in found for name in (bottom, cascode)]
-    index = devices.index("xbo_p5p0")
-    lines = [line for line in text.splitlines() if line.startswith(f"alter @m.xmirror.xbo_p5p0.")]
+    lines = [line for line in text.splitlines() if line.startswith("alter @m.xmirror.x5.")]
+    index = [name for stack in found if stack["group"] != "dummy" for name in (stack["bottom"], stack["cascode"])].index("x5")
     assert len(lines) == 2 * len(gradient.DIRECTIONS)
-    assert lines[0].endswith(f"= $kit{index} + 0.005")
-    assert lines[1].endswith(f"= $kit{index} - 0.005")
-    diagonal = 0.005 * math.sqrt(0.5)
-    assert lines[4].endswith(f"= $kit{index} + {diagonal:.9g}")
+    assert lines[0].endswith(f"= $kit{index} + 0.001")
+    assert lines[1].endswith(f"= $kit{index} - 0.001")
+    assert lines[2].endswith(f"= $kit{index} + 0")
+    assert lines[4].endswith(f"= $kit{index} + {0.001 * math.sqrt(0.5):.9g}")
     assert text.count("\nop\n") == 1 + 2 * len(gradient.DIRECTIONS)
+
+
+def ngspice_deck(path, text):
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def test_pair_shift_matches_the_hand_value(tmp_path, monkeypatch, capsys):
+    """Ratio shift of one output and one reference stack two pitches apart.
+
+    The reference carries a fixed current, so a threshold step dVT_ref moves its gate by the
+    same amount, and the output's current moves by gm/ID (dVT_ref - dVT_out). Along x the
+    output sits at +1 pitch and the reference at -1, so dVT_out - dVT_ref is 2 mV and the ratio
+    moves by -2 mV gm/ID, with gm/ID of the bottom device at 100 uA. Along y both sit at 0,
+    so nothing moves, and each diagonal gives the x value times cos 45 degrees.
+    """
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    header = tmp_path / "header.spice"
+    header.write_text(f".param vdd=1.8 vdd_domain=1.8\n.lib {pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n")
+
+    # take gm/ID of the output bottom at the pair's operating point
+    print("reading gm/ID of the output bottom")
+    text = ngspice_deck(tmp_path / "gm.sp", "\n".join([
+        "Two-stack mirror operating point", f".include {header}", f".include {PAIR}",
+        "Iref 0 sense 100u", "Vcasn vcasn 0 1.0", "Vout out 0 0.9",
+        "Xmirror sense out track vcasn 0 0 aurim_mirror", ".control", "op",
+        "let gm_id = @m.xmirror.x0.msky130_fd_pr__nfet_01v8[gm] / @m.xmirror.x0.msky130_fd_pr__nfet_01v8[id]",
+        'echo "gm_id = $&gm_id"', ".endc", ".end", ""]))
+    gm_id = float(re.search(r"(?m)^gm_id = (\S+)", text)[1])
+    hand = -100.0 * gm_id * 2e-3
+    print(f"gm/ID = {gm_id:.4g} /V, so the hand value along x is {hand:.4g} %")
+
+    # run the gradient command as the bench does
+    layout = tmp_path / "pair.gds"
+    write_labels(layout, PAIR_LABELS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(PAIR))
+    gradient.main([str(layout)])
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    shift = {name: float(value) for name, value in printed.items() if name.startswith("shift_")}
+    print(shift)
+    assert float(printed["ratio_nominal"]) == pytest.approx(1.0, abs=0.01)
+    assert shift["shift_x_plus_pct"] == pytest.approx(hand, rel=0.03)
+    assert shift["shift_x_minus_pct"] == pytest.approx(-hand, rel=0.03)
+    assert shift["shift_y_plus_pct"] == 0.0 and shift["shift_y_minus_pct"] == 0.0
+    for diagonal in ("diagonal", "antidiagonal"):
+        assert shift[f"shift_{diagonal}_plus_pct"] == pytest.approx(hand * math.sqrt(0.5), rel=0.03)
+    assert float(printed["ratio_shift_pct"]) == pytest.approx(abs(hand), rel=0.03)
 
 
 # Generated netlist
