@@ -14,9 +14,9 @@ LOW_END_TOLERANCE_PCT = 5.0
 # half the bias current at ss_1v62_m40, where the core gives 7.1 uA
 BIAS_FLOOR_A = 3.5e-6
 
-# VDS - VDSAT of the devices that set the headroom
-MARGINS = ("ref_bottom_margin", "ref_cascode_margin", "out_bottom_margin", "out_cascode_margin",
-           "fold_diode_margin", "fold_output_margin", "fold_cascode_margin", "tail_margin")
+# mirror VDS, and VDS - VDSAT of the fold and the buffer's tail
+MIRROR_VDS = ("ref_bottom_vds", "ref_cascode_vds", "out_bottom_vds", "out_cascode_vds")
+MARGINS = ("fold_diode_margin", "fold_output_margin", "fold_cascode_margin", "tail_margin")
 
 
 def run_folder():
@@ -38,8 +38,7 @@ def value_at(x, y, point):
 
 
 def transfer(folder):
-    names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy",
-             *MARGINS]
+    names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy", *MIRROR_VDS, *MARGINS]
     data = wrdata.read(folder / "transfer.dat", names)
     iin, vout = data["iin"], data["vout"]
 
@@ -79,7 +78,7 @@ def transfer(folder):
         tag = f"{level * 1e6:.0f}ua"
         for name in ("x", "vcasn", "vcasp"):
             say(f"{name}_v_{tag}", value_at(iin, data[name], level))
-        for name in MARGINS:
+        for name in MIRROR_VDS + MARGINS:
             say(f"{name}_mv_{tag}", 1e3 * value_at(iin, data[name], level))
 
 
