@@ -56,3 +56,12 @@ Gradient deck lost the kit's delvto
 
 Dead bias from a .nodeset
    A .nodeset at the off rails, with the start-up branch disconnected, does not hold the beta multiplier at zero: ngspice's operating point still finds the running state. The benches' guard is shown instead with PD held high (tests/test_dead_bias.py), and the .nodeset case stays as a listed miss.
+
+Integration method lost after reset
+   The transient decks set ``option method=gear`` inside their control blocks, but ``reset`` after ``alterparam`` rebuilds the circuit from the netlist, so every run after the first used trapezoidal steps. At ss_1v62_m40 the wake deck's input current then alternated between 99.7 and 100.3 uA every 5 ns until the end of the run, and VOUT ended 0.34 % low. Every transient deck now carries ``.option method=gear`` in its netlist, and the wake deck's final error at 100 uA reads -0.04 % (wake at ss_1v62_m40, schematic). The supply, start-up and block transients moved by less than their last printed digit.
+
+Wake input below its row
+   The wake deck ran at 97.5 uA, because the bench's sense device delivers a little less than its reference. It now trims the reference with PD low, as the rejection deck does, and reads 99.98 uA.
+
+Slow wake at 5 uA
+   At 5 uA the fold's gate capacitance at X, about 3 pF, charges from only 2.3 uA, so VOUT takes 4.07 us to settle at ss_1v62_m40 (wake, schematic). The wake row is stated at 100 uA, where it settles in 0.50 us, so the 5 uA figure is printed for information. At sf_1v62_m40 VOUT had not settled at 5 uA by the end of the 6 us run.
