@@ -10,6 +10,34 @@ HALF_DUMMY = (-1, 0)
 TRACK = (6, 0)
 
 
+def slot_name(slot):
+    """Slot as written in device and net names: (-5, 1) is m5p1."""
+    x, y = slot
+    return f"{'m' if x < 0 else 'p'}{abs(x)}{'m' if y < 0 else 'p'}{abs(y)}"
+
+
+def middle_net(kind, slot):
+    """Net between a stack's bottom and cascode devices, such as S_R_m5m1."""
+    return f"S_{kind}_{slot_name(slot)}"
+
+
+def row_lines(row):
+    """Nets of a row's bottom and cascode gate lines, which run through every unit of the row."""
+    return ("SENSE", "VCASN") if row in ROWS else ("VSS", "VSS")
+
+
+def units():
+    """Every drawn stack in netlist order: (kind, slot, drain net, width in units)."""
+    slot_groups = groups()
+    found = [("R", slot, "SENSE", 1.0) for slot in slot_groups["reference"]]
+    found += [("H", slot_groups["half"][0], "SENSE", 0.5)]
+    found += [("O", slot, "OUT", 1.0) for slot in slot_groups["output"]]
+    found += [("T", TRACK, "TRACK", 1.0)]
+    found += [("D", slot_groups["half_dummy"][0], "VSS", 0.5)]
+    found += [("D", slot, "VSS", 1.0) for slot in ring()]
+    return found
+
+
 def mirrored(slot):
     return (-slot[0], -slot[1])
 
