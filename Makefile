@@ -58,8 +58,24 @@ signoff: venv netlist
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
-layout drc lvs extract pex:
-	@echo "make $@: the drawn mirror array is not built yet; it stands on signoff/pending" >&2; exit 1
+# draw the mirror array into build/gds and render its picture into doc/
+layout:
+	$(PYTHON_EXE) layout/aurim_mirror.py
+	$(PYTHON_EXE) layout/render.py build/gds/aurim_mirror.gds doc/aurim_mirror_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 1600 400
+
+drc: venv netlist layout
+	signoff run signoff/aurim_mirror.toml --only drc
+
+lvs: venv netlist layout
+	signoff run signoff/aurim_mirror.toml --only lvs
+
+extract: venv netlist layout
+	signoff extract signoff/aurim_mirror.toml
+
+# print OUT's extracted capacitance, then run the ratio spread on the extracted array
+pex: extract
+	python3 -m aurim.wiring build/extracted/aurim_mirror.spice --net OUT --to VSS,SENSE
+	signoff sim signoff/aurim_mirror.toml mirror_mc --corner tt_1v80_27 --samples 30
 
 clean:
 	rm -rf build

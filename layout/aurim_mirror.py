@@ -20,6 +20,8 @@ PITCH_X = 14000
 PITCH_Y = 8500
 UNIT_WIDTH = 12000
 GAP_X = PITCH_X // 2
+OUTER_COLUMN = max(abs(x) for x, _ in pattern.ring())
+OUTER_ROW = max(abs(y) for _, y in pattern.ring())
 
 # Unit stack, upwards from the tap
 TAP = (-4180, -3770)
@@ -41,14 +43,14 @@ BOTTOM_GATE_CONTACTS = ((-1985, -1815), (-1585, -1415))
 CASCODE_STRAP = (300, 580)
 CASCODE_GATE_CONTACT = (365, 535)
 TRACKS = {"near": (1500, 1800), "shield": (2300, 2600), "far": (3100, 3400)}
-ROW_END = 91300
+ROW_END = OUTER_COLUMN * PITCH_X + GAP_X + 300
 
 # Trunks, the clamp and the port pads
-LEFT_TRUNKS = {"VSS": -95500, "SENSE": -98500, "VCASN": -101500}
+LEFT_TRUNKS = {"VSS": -ROW_END - 4200, "SENSE": -ROW_END - 7200, "VCASN": -ROW_END - 10200}
 TRUNK_HALF = 500
 OUT_LINK = (GAP_X - 200, GAP_X + 200)
-TRACK_PAD = (92600, 93500)
-CLAMP_Y = -22000
+TRACK_PAD = (ROW_END + 1300, ROW_END + 2200)
+CLAMP_Y = -OUTER_ROW * PITCH_Y - 5000
 
 # Cut sizes and spaces
 LICON = (170, 170)
@@ -198,12 +200,12 @@ def row(canvas, row_index, fingers):
     """Gate lines, straps, VSS rail and channel tracks of one row."""
     oy = row_index * PITCH_Y
     bottom_net, cascode_net = pattern.row_lines(row_index)
-    first_gap, last_gap = -GAP_X * 13, GAP_X * 13
+    last_gap = OUTER_COLUMN * PITCH_X + GAP_X
 
     # Gate lines across the row, contacted at every gap
     canvas.box("poly", -ROW_END, oy + BOTTOM_GATE[0], ROW_END, oy + BOTTOM_GATE[1])
     canvas.box("poly", -ROW_END, oy + CASCODE_GATE[0], ROW_END, oy + CASCODE_GATE[1])
-    for x in range(first_gap, last_gap + 1, PITCH_X):
+    for x in range(-last_gap, last_gap + 1, PITCH_X):
         gate_contacts(canvas, x, oy)
 
     # Straps and rail to the left trunks
@@ -266,10 +268,9 @@ def clamp(canvas):
 
 
 def trunks(canvas):
-    """Vertical trunks, the OUT trunk on the right, and the port pads."""
-    top_row = max(pattern.ROWS) + 1
+    """Vertical trunks on the left, the OUT link and the port labels."""
     spans = {
-        "VSS": (CLAMP_Y - 400, top_row * PITCH_Y + TRACKS["far"][1] + 100),
+        "VSS": (CLAMP_Y - 400, OUTER_ROW * PITCH_Y + TRACKS["far"][1] + 100),
         "SENSE": (CLAMP_Y - 400, max(pattern.ROWS) * PITCH_Y + TRACKS["near"][1] + 100),
         "VCASN": (min(pattern.ROWS) * PITCH_Y + CASCODE_STRAP[0] - 300, max(pattern.ROWS) * PITCH_Y + CASCODE_STRAP[1] + 300),
     }
@@ -283,7 +284,7 @@ def trunks(canvas):
 
     # Join the OUT tracks in met3 across the rows, so that no track runs further than its last output unit
     low = min(pattern.ROWS) * PITCH_Y + TRACKS["far"][0]
-    top = top_row * PITCH_Y + TRACKS["far"][1] + 800
+    top = OUTER_ROW * PITCH_Y + TRACKS["far"][1] + 800
     canvas.box("met3", OUT_LINK[0], low - 100, OUT_LINK[1], top + 700)
     for layer in ("met2", "met1"):
         canvas.box(layer, GAP_X - 400, top, GAP_X + 400, top + 700)
