@@ -6,6 +6,10 @@ VENV := build/venv
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIM = signoff sim $(CONFIG)
 FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
+SIGNOFF_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_105
+CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
+CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
+CROSSING_BENCHES := transfer psrr wake stability startup
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
@@ -30,20 +34,20 @@ netlist: spice/aurim_mirror.spice
 spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
 	python3 spice/aurim_mirror.py
 
-bench: venv netlist
+bench: venv netlist layout
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
 
-blocks: venv netlist
+blocks: venv netlist layout
 	$(SIM) $(BLOCK_BENCHES) --corner $(CORNER)
 
 # print the ratio spread as the ratio_mismatch row's sigma/mean
-mc: venv netlist
+mc: venv netlist layout
 	$(SIM) mirror_mc --corner $(CORNER) --samples 30
 
-wake: venv netlist
+wake: venv netlist layout
 	$(SIM) wake --corner $(CORNER)
 
-gradient: venv netlist
+gradient: venv netlist layout
 	$(SIM) gradient --corner $(CORNER)
 
 # the test command: unit tests, then the whole sign-off
@@ -52,7 +56,7 @@ test: pytest signoff
 pytest: venv netlist
 	python3 -m pytest -q tests
 
-signoff: venv netlist
+signoff: venv netlist layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
@@ -72,10 +76,21 @@ lvs: venv netlist layout
 extract: venv netlist layout
 	signoff extract signoff/aurim_mirror.toml
 
-# print OUT's extracted capacitance, then run the ratio spread on the extracted array
+# print OUT's extracted capacitance, then run the ratio spread and the front end's rejection on the extracted array
 pex: extract
 	python3 -m aurim.wiring build/extracted/aurim_mirror.spice --net OUT --to VSS,SENSE
 	signoff sim signoff/aurim_mirror.toml mirror_mc --corner tt_1v80_27 --samples 30
+	@set -e; for corner in $(SIGNOFF_CORNERS); do $(SIM) psrr transfer --corner $$corner; done
+
+# run the front end at the crossings that the sign-off corners leave out, outside CI
+corners: venv netlist layout
+	@mkdir -p build/corners
+	@set -e; for corner in $(CROSSINGS); do \
+	  echo "make corners: $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner > build/corners/$$corner.log 2>&1 \
+	    || { cat build/corners/$$corner.log; exit 1; }; \
+	  cat build/corners/$$corner.log; \
+	done
 
 clean:
 	rm -rf build

@@ -90,8 +90,11 @@ def stacks(netlist_text, positions):
     are read. Dummies stay in the list, since they fill the grid that sets the pitch.
     """
     devices = transistors(netlist_text)
+    ports = {word.upper() for word in subcircuit(netlist_text, CELL)[0].split()[2:]}
     found = []
     for net, place in positions.items():
+        if net.upper() in ports:
+            continue
         touching = [device for device in devices if net.upper() in (device["drain"], device["source"])]
         if not touching:
             continue
