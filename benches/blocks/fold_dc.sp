@@ -25,13 +25,13 @@ Vforce load2 0 {vforce}
 
 .control
 * gain and its threshold-mismatch sigma at three currents
-* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 600 um^2 each.
+* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 1400 um^2 each.
 alterparam iout = 2.3u
 reset
 op
 let gain_pct = (i(vm)/2.3u - 1)*100
 echo "gain_error_low_pct = $&gain_pct"
-let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(300)*100
+let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
 echo "gain_sigma_low_pct = $&sigma_pct"
 destroy all
 
@@ -40,7 +40,7 @@ reset
 op
 let gain_pct = (i(vm)/46u - 1)*100
 echo "gain_error_mid_pct = $&gain_pct"
-let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(300)*100
+let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
 echo "gain_sigma_mid_pct = $&sigma_pct"
 destroy all
 
@@ -49,7 +49,7 @@ reset
 op
 let gain_pct = (i(vm)/93u - 1)*100
 echo "gain_error_full_pct = $&gain_pct"
-let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(300)*100
+let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
 echo "gain_sigma_full_pct = $&sigma_pct"
 destroy all
 
