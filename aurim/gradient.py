@@ -167,7 +167,7 @@ def deck(header, netlist, found):
         "Xbias 0 track vcasn vcasp ibias pd_buf pd_b clamp vdda 0 aurim_bias",
         "Xmirror sense out track vcasn clamp 0 aurim_mirror",
         "Vout out x 0",
-        "Xfold x load vcasp pd_b vdda aurim_fold",
+        "Xfold x load vcasp pd_b vdda 0 aurim_fold",
         "Xload load 0 aurim_load",
         "Xbuffer load vout vout ibias pd_buf pd_b vdda 0 aurim_buffer",
         ".control",

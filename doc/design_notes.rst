@@ -65,3 +65,9 @@ Wake input below its row
 
 Slow wake at 5 uA
    At 5 uA the fold's gate capacitance at X, about 3 pF, charges from only 2.3 uA, so VOUT takes 4.07 us to settle at ss_1v62_m40 (wake, schematic). The wake row is stated at 100 uA, where it settles in 0.50 us, so the 5 uA figure is printed for information. At sf_1v62_m40 VOUT had not settled at 5 uA by the end of the 6 us run.
+
+Rejection lost with the array extracted
+   With the mirror extracted (63 fF on OUT, of which 45 fF to VSS) and an estimated 40 fF at X for the route to the fold, the rejection at 1 MHz fell to 41.0 dB at ss_1v62_m40 (psrr, extracted array), below the 42 dB that the design keeps. The fold copies into LOAD the ripple current that X's capacitance to VSS draws. A 150 fF MIM capacitor in series with about 95 kohm now hangs from PB, the output main's drain, which follows VDDA like X, and draws a matching current out of the output side. The resistor rolls the branch off near 11 MHz, where the fold stops copying, because a plain capacitor took the 100 MHz rejection at ff_1v98_105 down to 18.3 dB. The capacitor is about two thirds of X's own, so the branch never over-cancels, and the result holds with the route estimate anywhere from 0 to 80 fF (50.1 to 58.3 dB at ff_1v98_105). Rejection now reads 47.9, 51.7 and 53.3 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, extracted array).
+
+Fold mismatch
+   The fold's 1:1 copy had a ratio sigma of 0.59 % at tt_1v80_27 over 30 samples, nearly all from the mains (the cascodes alone gave 0.015 %). gm/I of the mains hardly moves with W/L on this model, so the cut came from gate area: 1400 um^2 a side at L = 1.75 um. Longer mains at the old cascodes took the mains close to VDSAT at ss_1v62_m40, which tripled their capacitance from X to PB and cost 0.6 dB of rejection, so the cascodes went to L = 0.25 um, whose lower VSG gives the mains 95 mV over VDSAT. The ratio sigma is now 0.39 % at tt_1v80_27 (0.48 % at ss_1v62_m40), the shorter cascodes raise the 1:1 error at ff_1v98_105 from 0.057 to 0.085 % at 46 uA, and the wake at 5 uA slows, because X now carries 12 pF of gate.

@@ -8,7 +8,7 @@
 .subckt aurim IIN VOUT PD VDDA VSS
 Xbias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS aurim_bias
 Xmirror IIN X TRACK VCASN CLAMP VSS aurim_mirror
-Xfold X LOAD VCASP PD_B VDDA aurim_fold
+Xfold X LOAD VCASP PD_B VDDA VSS aurim_fold
 CWX X VSS 40f  $ estimated route from the array to the fold and the fold's gate wiring
 Xload LOAD VSS aurim_load
 Xbuffer LOAD VOUT VOUT IBIAS PD_BUF PD_B VDDA VSS aurim_buffer

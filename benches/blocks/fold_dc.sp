@@ -12,13 +12,13 @@ Vib ibias vdda 0
 
 * fold into its real load
 Ix x 0 {iout}
-Xfold x load vcasp pd_b vdda aurim_fold
+Xfold x load vcasp pd_b vdda 0 aurim_fold
 Vm load top 0
 Xload top 0 aurim_load
 
 * second fold into a forced LOAD level
 Ix2 x2 0 {iout}
-Xfold2 x2 load2 vcasp pd_b vdda aurim_fold
+Xfold2 x2 load2 vcasp pd_b vdda 0 aurim_fold
 Vforce load2 0 {vforce}
 
 .option method=gear

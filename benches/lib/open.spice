@@ -4,7 +4,7 @@
 .subckt aurim_open IIN OUT X FOLD LOAD INP VOUT INN PD VDDA VSS
 Xbias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS aurim_bias
 Xmirror IIN OUT TRACK VCASN CLAMP VSS aurim_mirror
-Xfold X FOLD VCASP PD_B VDDA aurim_fold
+Xfold X FOLD VCASP PD_B VDDA VSS aurim_fold
 CWX X VSS 40f  $ estimated route from the array to the fold and the fold's gate wiring
 Xload LOAD VSS aurim_load
 Xbuffer INP INN VOUT IBIAS PD_BUF PD_B VDDA VSS aurim_buffer

@@ -19,7 +19,7 @@ Vtrack TRACK VSS 1.0
 Vclamp CLAMP VSS 0
 .ends
 
-.subckt aurim_fold X LOAD VCASP PD_B VDDA
+.subckt aurim_fold X LOAD VCASP PD_B VDDA VSS
 Vx X 0 0.9
 Rload LOAD 0 1k
 .ends
