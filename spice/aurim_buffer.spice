@@ -23,8 +23,8 @@ XMcasn_left mirror vcasn fold_left VSS sky130_fd_pr__nfet_01v8 L=0.75 W=15 nf=1 
 XMcasn_right stage1 vcasn fold_right VSS sky130_fd_pr__nfet_01v8 L=0.75 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches the left cascode
 
 * cascoded PMOS sources
-XMtop_left top_left IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 5 uA at tt, small for the bottoms' noise
-XMtop_right top_right IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches the left source
+XMtop_left top_left IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 L=2.5 W=67 nf=1 ad=19.43 as=19.43 pd=134.58 ps=134.58  $ L 2.5 cuts VT sigma from 3.7 to 0.45 mV for the offset, W gives 5 uA at tt
+XMtop_right top_right IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 L=2.5 W=67 nf=1 ad=19.43 as=19.43 pd=134.58 ps=134.58  $ matches the left source
 XMcasp_left mirror vcasp top_left VDDA sky130_fd_pr__pfet_01v8 L=0.75 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ 5 uA at its replica's density
 XMcasp_right stage1 vcasp top_right VDDA sky130_fd_pr__pfet_01v8 L=0.75 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ matches the left cascode
 
