@@ -58,7 +58,7 @@ while k <= 5
     let gm_pair = 2*@m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm]
     let sigma_pair = 5.86m/sqrt(100*0.3)
     let sigma_bottom = 3.36m/sqrt(15*3)*@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]/gm_pair
-    let sigma_top = 5.86m/sqrt(5*0.5)*@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]/gm_pair
+    let sigma_top = 5.86m/sqrt(67*2.5)*@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]/gm_pair
     let offset_sigma_mv = 1e3*sqrt(2*(sigma_pair^2 + sigma_bottom^2 + sigma_top^2))
     echo "offset_sigma_mv = $&offset_sigma_mv"
   end
