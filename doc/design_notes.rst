@@ -71,3 +71,6 @@ Rejection lost with the array extracted
 
 Fold mismatch
    The fold's 1:1 copy had a ratio sigma of 0.59 % at tt_1v80_27 over 30 samples, nearly all from the mains (the cascodes alone gave 0.015 %). gm/I of the mains hardly moves with W/L on this model, so the cut came from gate area: 1400 um^2 a side at L = 1.75 um. Longer mains at the old cascodes took the mains close to VDSAT at ss_1v62_m40, which tripled their capacitance from X to PB and cost 0.6 dB of rejection, so the cascodes went to L = 0.25 um, whose lower VSG gives the mains 95 mV over VDSAT. The ratio sigma is now 0.39 % at tt_1v80_27 (0.48 % at ss_1v62_m40), the shorter cascodes raise the 1:1 error at ff_1v98_105 from 0.057 to 0.085 % at 46 uA, and the wake at 5 uA slows, because X now carries 12 pF of gate.
+
+Buffer offset
+   The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV, against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
