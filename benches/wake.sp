@@ -13,6 +13,13 @@ set wr_vecnames
 set wr_singlescale
 
 foreach level 100u 5u 200u
+  * give 5 uA a longer run, since the fold's gates at X charge from 2.3 uA
+  if $level = 5u
+    set stop = 16u
+  else
+    set stop = 6u
+  end
+
   * trim the reference with PD low, so that the stated input flows once awake
   alterparam pd_level = 0
   alterparam iref = $level
@@ -27,7 +34,7 @@ foreach level 100u 5u 200u
   alterparam iref = $trimmed
   reset
   save v(pd) v(vout) v(iin) v(xtop.load) v(copy) i(vin)
-  tran 2n 6u 0 5n
+  tran 2n $stop 0 5n
   let pd = v(pd)
   let vout = v(vout)
   let sense = v(iin)

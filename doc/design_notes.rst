@@ -64,7 +64,7 @@ Wake input below its row
    The wake deck ran at 97.5 uA, because the bench's sense device delivers a little less than its reference. It now trims the reference with PD low, as the rejection deck does, and reads 99.98 uA.
 
 Slow wake at 5 uA
-   At 5 uA the fold's gate capacitance at X, about 3 pF, charges from only 2.3 uA, so VOUT takes 4.07 us to settle at ss_1v62_m40 (wake, schematic). The wake row is stated at 100 uA, where it settles in 0.50 us, so the 5 uA figure is printed for information. At sf_1v62_m40 VOUT had not settled at 5 uA by the end of the 6 us run.
+   At 5 uA the fold's gate capacitance at X charges from only 2.3 uA. With the first fold (600 um^2 a side) VOUT settled in 4.07 us at ss_1v62_m40, and with the larger mains that cut the fold's mismatch it had not settled by the end of a 6 us run. The wake deck now runs 16 us at 5 uA, and reads 6.33 us at ss_1v62_m40 (wake, mirror extracted). The wake row is stated at 100 uA, where VOUT settles in 0.44 us, so the 5 uA figure is printed for information. A boost current at X during wake, like the one on VCASN, would shorten it.
 
 Rejection lost with the array extracted
    With the mirror extracted (63 fF on OUT, of which 45 fF to VSS) and an estimated 40 fF at X for the route to the fold, the rejection at 1 MHz fell to 41.0 dB at ss_1v62_m40 (psrr, extracted array), below the 42 dB that the design keeps. The fold copies into LOAD the ripple current that X's capacitance to VSS draws. A 150 fF MIM capacitor in series with about 95 kohm now hangs from PB, the output main's drain, which follows VDDA like X, and draws a matching current out of the output side. The resistor rolls the branch off near 11 MHz, where the fold stops copying, because a plain capacitor took the 100 MHz rejection at ff_1v98_105 down to 18.3 dB. The capacitor is about two thirds of X's own, so the branch never over-cancels, and the result holds with the route estimate anywhere from 0 to 80 fF (50.1 to 58.3 dB at ff_1v98_105). Rejection now reads 47.9, 51.7 and 53.3 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, extracted array).
