@@ -91,6 +91,7 @@ corners: venv netlist layout
 	    || { cat build/corners/$$corner.log; exit 1; }; \
 	  cat build/corners/$$corner.log; \
 	done
+	python3 -m aurim.corners build/corners doc/corners.rst
 
 clean:
 	rm -rf build

@@ -1,79 +1,188 @@
 Design review
 =============
 
-The plan of AURIM was reviewed before design work began by reviewers who were given only the requirements and the plan. Each finding below was worked through by hand, the plan was fixed, and the table names the run that covers it. A second reading of the plan added the case at the end. "Not yet run" names the part of the work that will run it.
+The plan of AURIM went through two design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), and one of the plan for the drawn array and the model (findings 13 to 17). A review repair (R1 to R4) is a fault that was found by running the first cut on a clean clone. Case A was added to the first round when the plan was read again.
+
+The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic.
+
+Findings and repairs
+--------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 28 8 28 8 28
 
    * - #
      - Failing case
      - Severity
      - Fix
+     - Checked by
      - Test or run
    * - 1
      - The kit's long pfet_01v8 needs about 1.15 V of VSG at ss_1v62_m40, so with 200 uA in node X would sit near 0.26 V, below what the output stack needs, and the buffer tail would keep 0.07 V.
      - serious
      - Long fold mains near weak inversion, short fold cascodes, buffer pair of L about 0.25 um, and the PMOS and NMOS diodes of the beta multiplier in different branches.
-     - transfer prints V(X), VCASP and the margins of the fold mains, output cascodes and buffer tail at 200 uA, at every corner. At ss_1v62_m40 on the schematic X sits at 0.454 V, the fold mains keep 71 mV over VDSAT and the buffer tail 97.5 mV, just under the 0.1 V that the plan asks for.
+     - run
+     - transfer prints V(X), VCASP and the margins of the fold mains, output cascodes and buffer tail at 200 uA, at every corner. At ss_1v62_m40 X sits at 0.427 V, the fold mains keep 95 mV over VDSAT and the buffer tail 97.7 mV, just under the 0.1 V that the plan asks for.
    * - 2
      - The supply-rejection paths add in amplitude, not in power, and node X follows VDDA so that its capacitance to VSS injects ripple current that the fold copies into LOAD.
      - serious
-     - Budget split again by amplitude with the node X path included, and the buffer's GBW held at ss_1v62_m40.
-     - psrr at all three corners in CI (42.4 dB at ss_1v62_m40 on the schematic). One run outside CI with 100 fF added at X, before the buffer and bias wire loads were added, took ss_1v62_m40 from 43.1 dB to 40.1 dB, a cost of 3.0 dB rather than the 2 dB expected, so the drawn array's capacitance at X must be held near the estimate.
+     - Budget split again by amplitude with the node X path included, and the buffer's GBW held at ss_1v62_m40. With the array drawn, a capacitor and resistor from PB to VSS cancel most of the X path (design notes, "Rejection lost with the array extracted").
+     - run
+     - psrr at all three corners: 51.8, 47.9 and 53.4 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105. A run outside CI on the first cut with 100 fF added at X took ss_1v62_m40 from 43.1 dB to 40.1 dB, a cost of 3.0 dB. With the array extracted and before the cancellation, ss_1v62_m40 read 41.0 dB.
    * - 3
      - A fixed VCASN cannot keep every unit saturated from 20 to 200 uA at ff_1v98_105 and ss_1v62_m40.
      - serious
      - VCASN follows the input through a tracking unit and a replica stack, with a floor current for zero input.
-     - transfer prints the bottom and cascode margins of a reference and an output unit at 5, 20 and 200 uA.
+     - reading
+     - transfer prints the VDS of the bottom and the cascode of a reference and an output unit at 5, 20 and 200 uA, from their labelled middle nodes, since the extraction renumbers the devices. At ss_1v62_m40 and 200 uA the reference bottom keeps 148 mV and the output cascode 281 mV.
    * - 4
      - A dead bias passes: start-up and wake measures against a final value of zero pass at t = 0, and .ac and .noise decks on a dead operating point read about 46 dB and near-zero noise.
      - serious
      - Every bench checks its operating point before it prints a figure and prints a failing figure otherwise. startup prints the run length when the final bias is too low.
-     - The start-up fault in signoff/aurim.toml. psrr and noise refuse an operating point whose output is more than 2 % off, shown by tests/test_dead_bias.py with PD held high. The same test from a .nodeset at the off rails is a listed miss, because ngspice's operating point still finds the running bias.
+     - run
+     - The start-up fault in signoff/aurim.toml, caught at every corner. psrr and noise refuse an operating point whose output is more than 2 % off, shown by tests/test_dead_bias.py with PD held high. The same test from a .nodeset at the off rails is a listed miss, because ngspice's operating point still finds the running bias.
    * - 5
      - Swapping two units across the centroid changes nothing, so such a layout fault could never fail.
      - serious
      - The layout fault trades a reference unit and the output unit beside it.
-     - Not yet run (drawn array).
+     - reading
+     - The layout fault in signoff/aurim.toml (tests/faults/layout_swap.patch, built with make layout) is caught by ratio_gradient. On a patched copy gradient printed 0.31 % at tt_1v80_27, and signoff's lvs of signoff/aurim_mirror.toml still matched.
    * - 6
      - A circuit fault in the mirror netlist stops moving any figure once the array is simulated from its layout.
      - serious
      - The model-moving fault leaves out one finger of the fold's output device, a block that stays schematic.
-     - The fold fault in signoff/aurim.toml, caught by slope_error.
+     - reading
+     - The fold fault in signoff/aurim.toml is still caught by slope_error with the mirror extracted (faults, 3 of 3 caught).
    * - 7
      - Driving INN at a DC level opens the buffer loop at DC and puts the output on a rail, so the phase margin describes a saturated stage.
      - moderate
      - The loop stays closed at DC with an injection at INN, and the margin is printed at 10 mV, 200 mV and the top of the range.
-     - stability at every corner.
+     - reading
+     - stability at every corner. The margin moves by at most 0.19 degrees when 2 mV is added at INP (margin_offset_check).
    * - 8
      - A gradient bench that groups devices by drain net and overwrites delvto drops the half unit's term and the kit's corner shift.
      - moderate
-     - Whole stacks are grouped by the cascode's drain net and width, and the gradient is added to the kit's own delvto of both devices, with both signs.
-     - gradient at every corner, and tests/test_gradient.py on the signed shift of each stack. The run on a small netlist with a known answer is not yet built.
+     - Whole stacks are grouped by the cascode's far diffusion net and width, and the gradient is added to the kit's own delvto of both devices, with both signs.
+     - reading
+     - gradient at every corner, and tests/test_gradient.py, which runs the command on a two-stack netlist. Its x shift of -1.945 % agrees within 3 % with the hand value of -2 mV times gm/ID (-1.915 %), y gives exactly zero, and each diagonal gives the x value times cos 45 degrees.
    * - 9
      - A point-symmetric pattern chosen at random differs in second moments by up to 16 pitch squared, which misses the gradient row.
      - moderate
-     - The slot pattern is pinned, and the netlist writer checks both moments of each group.
-     - spice/aurim_mirror.py refuses a pattern whose second moments differ by more than 0.4 pitch squared. gradient at every corner.
+     - The slot pattern is pinned, and the pattern check refuses a pattern whose second moments differ by more than 0.4 pitch squared.
+     - reading
+     - tests/test_gradient.py on the pattern check. gradient on the extracted array gives at most 0.079 % (ff_1v98_105) against 0.1 %.
    * - 10
      - At wake the clamp opens before VCASN exists, so the sense node charges towards vdd_domain and the charge later runs into LOAD.
      - moderate
      - The clamp is released only once VCASN is up.
-     - wake prints the peaks of the sense node and of LOAD. At ss_1v62_m40 on the schematic they reach 1.03 V and 0.95 V at 100 uA, and VOUT still settles in 0.51 us. Wake at 200 uA is not yet run.
+     - run
+     - wake prints the peaks of the sense node and of LOAD at 5, 100 and 200 uA. At ss_1v62_m40 they reach 0.89 V and 0.64 V at 100 uA and 1.41 V and 1.25 V at 200 uA, and VOUT settles in 0.44 and 0.49 us.
    * - 11
      - The buffer's output NMOS leaves saturation near 36 mV, so the low end rests on the first stage's gain.
      - moderate
      - First stage with a cascoded mirror load, and the errors at 5, 10 and 20 uA printed.
+     - run
      - transfer prints VOUT/LOAD - 1 and VOUT against the reference at 5, 10 and 20 uA.
    * - 12
      - The half unit's relative sigma was given as twice the unit's, where area scaling gives sqrt(2).
      - minor
      - Text corrected.
+     - reading
      - None needed. The ratio-spread formula in aurim/matching.py is tested against a direct draw of unit currents.
-   * - 13
+   * - A
      - No row fails when VOUT is wrong between 5 and 20 uA, where the buffer is weakest, because the slope fit starts at 20 uA and output_error is taken at 100 uA.
      - moderate
      - transfer reports the worst error at 5 and 10 uA as output_error_pct when it exceeds 5 %, and the project's own row low_end_error holds it within 5 % at every corner.
-     - transfer at every corner.
+     - reading
+     - transfer at every corner (at most 0.51 %, at ff_1v98_105).
+   * - 13
+     - Once the mirror's wire loads go, node X keeps no capacitance for the route to the fold or the fold's own gate wiring, so rejection reads better than the chip. OUT's capacitance to SENSE costs more than the same to VSS.
+     - serious
+     - An estimated 40 fF from X to VSS stays outside the drawn cell, in spice/aurim.spice. OUT runs on its own metal track with a VSS track between it and SENSE.
+     - run
+     - make pex prints OUT's extracted capacitance: 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. psrr at the three corners (finding 2).
+   * - 14
+     - The block benches that the model will read do not sit at the circuit's operating point.
+     - serious
+     - Block benches with their real neighbours, checked against the whole chain.
+     - reading
+     - Not yet run: the model is later work and stands on signoff/pending.
+   * - 15
+     - model_agreement cannot fail for a wrong model.
+     - serious
+     - Each term held against its own transistor measurement, and the model against the transistors at 5 and 10 uA.
+     - reading
+     - Not yet run: the model is later work and stands on signoff/pending.
+   * - 16
+     - The chain's spread was taken against a load copy that draws its own mismatch.
+     - serious
+     - chain_mc judges VOUT against the same sample's own load, with the load current metered, and prints the load's own spread apart.
+     - run
+     - chain_mc over 30 samples at tt_1v80_27: chain 1.13 % at 100 uA and 8.7 % at 10 uA (both stretch rows, missed), fold 0.31 % (met), load 0.92 % (reported).
+   * - 17
+     - The array as planned fails Magic's full DRC (LU.2) and LVS, because the dummies' gates lie on the row lines.
+     - moderate
+     - A p-tap strip in every unit, and the netlist wires each dummy as drawn.
+     - reading
+     - signoff run signoff/aurim_mirror.toml passes drc (the kit's KLayout deck and Magic's full rules) and lvs (131 devices and 6 ports).
+   * - R1
+     - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
+     - serious
+     - The Makefile makes build/venv from requirements.txt when it is missing, and .ci/run calls make test.
+     - run
+     - .ci/run on a clean clone.
+   * - R2
+     - The wake deck's trapezoidal steps rang point to point at ss_1v62_m40, and final_error_pct read -0.33 %.
+     - serious
+     - Every transient deck sets the gear method in its netlist, where a reset keeps it.
+     - run
+     - wake at ss_1v62_m40 now reads -0.04 % (design notes, "Integration method lost after reset").
+   * - R3
+     - The wake deck ran at 97.5 uA, where the row is stated at 100 uA.
+     - moderate
+     - The reference is trimmed with PD low, and wake prints 5 and 200 uA for information.
+     - run
+     - wake prints iin_ua of 99.98 uA.
+   * - R4
+     - This document said that the findings had been worked through by hand, without saying what had been done.
+     - minor
+     - The column "Checked by" above.
+     - reading
+     - None needed.
+
+Mismatch spreads
+----------------
+
+Each spread below is split by device from a run at tt_1v80_27 over the same 30 fixed-seed samples. The chain's split comes from chain_mc, which prints the mirror's, the fold's and the buffer's error of each sample. The split inside a block comes from a deck outside CI that reran each sample with one group's threshold mismatch set to the group's mean. The kit's mismatch model shifts only the threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 40 28
+
+   * - Spread
+     - Sigma
+     - Dominant device and share
+     - Run
+   * - Chain at 100 uA
+     - 1.13 %
+     - The buffer's offset (0.85 %), then the mirror ratio (0.41 %) and the fold (0.31 %).
+     - chain_mc, mirror extracted
+   * - Chain at 10 uA
+     - 8.7 %
+     - The buffer's offset (8.5 %), because 1.7 mV is 8.5 % of 20 mV.
+     - chain_mc, mirror extracted
+   * - Mirror ratio
+     - 0.371 %
+     - The bottoms, W 12 L 3 (0.360 % alone, 94 % of the variance). The cascodes alone give 0.035 %.
+     - deck outside CI on mirror_mc, schematic
+   * - Fold ratio
+     - 0.39 %
+     - The mains, W 100 L 1.75 in eight fingers a side (0.389 % alone, all but 0.2 % of the variance). The cascodes alone give 0.016 %.
+     - deck outside CI, schematic, ideal 46.5 uA at X
+   * - Buffer offset
+     - 1.69 mV
+     - The input pair (1.51 mV, 76 % of the variance), then the NMOS bottoms (0.78 mV) and the PMOS top sources (0.34 mV). Before the top sources were lengthened they gave 2.15 mV of the 2.89 mV.
+     - deck outside CI, gate sensitivities times each device's sampled threshold shift, schematic
+
+The mirror ratio reads 0.408 % on the extracted array (mirror_mc in signoff/aurim_mirror.toml) against 0.371 % on the schematic, with the same seeds. The cause of the difference was not checked. A likely one is that the extraction renumbers the devices, so that the same seed gives each device another draw.
