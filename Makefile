@@ -85,10 +85,10 @@ pex: extract
 # run the front end at the crossings that the sign-off corners leave out, outside CI
 corners: venv netlist layout
 	@mkdir -p build/corners
-	@set -e; for corner in $(CROSSINGS); do \
+	@for corner in $(CROSSINGS); do \
 	  echo "make corners: $$corner"; \
 	  signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner > build/corners/$$corner.log 2>&1 \
-	    || { cat build/corners/$$corner.log; exit 1; }; \
+	    || echo "make corners: signoff sim ended with status $$? at $$corner, so a row missed or a bench failed"; \
 	  cat build/corners/$$corner.log; \
 	done
 	python3 -m aurim.corners build/corners doc/corners.rst

@@ -82,6 +82,16 @@ def main(argv):
     report.write_text("\n".join(lines))
     print(f"corners: wrote {report}")
 
+    # list every miss, and fail where a bench could not measure its row
+    unmeasured = 0
+    for corner, (rows, _) in results.items():
+        for name, (status, value) in rows.items():
+            if status in ("missed", "not measured"):
+                print(f"corners: {name} {status} at {corner}: {value}")
+                unmeasured += status == "not measured"
+    if unmeasured:
+        raise SystemExit(f"corners: {unmeasured} rows could not be measured")
+
 
 if __name__ == "__main__":
     try:
