@@ -13,7 +13,7 @@ AURIM is a current-sense front-end hard macro on SKY130 for the power-gating con
             +--VCASP, IBIAS, PD_B, CLAMP              aurim_load (4.3 kohm)
 ```
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py.
+The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The mirror array is the only drawn block. The sign-off simulates it from its extraction and every other block from its schematic, with an estimated 40 fF at node X for the route from the array to the fold.
 
 ## Ports
 
@@ -29,44 +29,51 @@ Instantiate it as `Xaurim IIN VOUT PD VDDA VSS aurim` after `.include spice/auri
 
 ## Results
 
-These figures come from `signoff run signoff/aurim.toml` on the schematic, run by .ci/run in a fresh clone, with every block as transistors and estimated wire loads on the mirror's long nets. The mirror array is not drawn yet, so no figure comes from an extracted layout.
+The extracted figures come from `signoff run signoff/aurim.toml` in the working tree on 2026-12-25, with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| slope error, 20 to 200 uA | within 1 % | 0.090 % | -0.080 % | 0.191 % |
-| output error at 100 uA | within 2 % | 0.190 % | -0.037 % | 0.296 % |
-| transresistance at 100 uA | 1.96 to 2.04 kohm | 2.0035 kohm | | |
-| output error at 5 and 10 uA, worst | within 5 % | 0.41 % | 0.38 % | 0.47 % |
-| ratio sigma/mean, 30 mismatch samples at 100 uA | 0.5 % or less | 0.370 % | | |
-| ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.038 % | 0.045 % | 0.032 % |
-| VDDA rejection at 1 MHz | 40 dB or more | 45.2 dB | 42.4 dB | 47.4 dB |
-| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 28.2 dB | 31.0 dB | 24.9 dB |
-| wake settling to 1 % | 2 us or less | 0.35 us | 0.51 us | 0.26 us |
-| power-down current | 2 uA or less | | | 0.0036 uA |
-| quiescent current | 200 uA or less | 128 uA | | |
-| output noise, 1 kHz to 1 MHz (stretch) | 100 uV or less | 51.7 uV | 53.8 uV | 48.2 uV |
-| buffer phase margin, worst of 10 mV, 200 mV and full scale | 45 degrees or more | 65.8 deg | 67.4 deg | 61.4 deg |
-| bias start-up, worst of PD step and two supply ramps | 5 us or less | 0.47 us | 0.55 us | 0.38 us |
-| buffer offset sigma, 30 samples (reported only) | none | 2.89 mV | | |
+| slope error, 20 to 200 uA | within 1 % | 0.084 / 0.084 % | -0.107 / -0.107 % | 0.202 / 0.202 % |
+| output error at 100 uA | within 2 % | 0.185 / 0.185 % | -0.060 / -0.060 % | 0.314 / 0.314 % |
+| transresistance at 100 uA | 1.96 to 2.04 kohm | 2.0034 / 2.0034 kohm | | |
+| output error at 5 and 10 uA, worst | within 5 % | 0.42 / 0.42 % | 0.37 / 0.37 % | 0.51 / 0.51 % |
+| ratio sigma/mean at 100 uA | 0.5 % or less | 0.408 / 0.370 % | | |
+| ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.057 / 0.057 % | 0.016 / 0.016 % | 0.079 / 0.079 % |
+| VDDA rejection at 1 MHz | 40 dB or more | 51.8 / 60.0 dB | 47.9 / 52.8 dB | 53.4 / 63.3 dB |
+| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 36.0 / 36.3 dB | 36.8 / 37.6 dB | 33.6 / 32.0 dB |
+| wake settling to 1 % at 100 uA | 2 us or less | 0.29 / 0.29 us | 0.44 / 0.43 us | 0.26 / 0.25 us |
+| power-down current | 2 uA or less | | | 0.0039 / 0.0039 uA |
+| quiescent current | 200 uA or less | 128 / 128 uA | | |
+| output noise, 1 kHz to 1 MHz (stretch) | 100 uV or less | 50.8 / 50.8 uV | 53.1 / 53.1 uV | 47.0 / 47.0 uV |
+| buffer phase margin, worst of three levels | 45 degrees or more | 66.6 / 66.6 deg | 68.4 / 68.4 deg | 61.9 / 61.9 deg |
+| margin move under 2 mV at INP | 1 degree or less | 0.07 / 0.07 deg | 0.19 / 0.19 deg | 0.08 / 0.08 deg |
+| bias start-up, worst of PD step and two ramps | 5 us or less | 0.47 / 0.47 us | 0.53 / 0.54 us | 0.37 / 0.37 us |
+| buffer offset sigma (reported, target 0.7 mV) | none | 1.71 / 1.71 mV | | |
+| chain error sigma at 100 uA (stretch) | 0.7 % or less | 1.13 / 0.98 % | | |
+| chain error sigma at 10 uA (stretch) | 4 % or less | 8.7 / 8.5 % | | |
+| fold ratio sigma/mean (stretch) | 0.4 % or less | 0.314 / 0.314 % | | |
+| load resistor sigma/mean (reported) | none | 0.92 / 0.92 % | | |
 
-The model of errors and noise, the drawn mirror array with its extraction, and the datasheet are not built yet. They are listed in signoff/pending with every row that is still open.
+The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread (the last row) stays out of them. They miss their targets because of the buffer's offset, which sizing cut from 2.89 to 1.71 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). Those misses, and the model that is still to come, stand on signoff/pending.
+
+## Mirror array
+
+![Ratio mirror array](doc/aurim_mirror_layout.png)
+
+The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, the half unit and half dummy in the middle row, and a ring of dummies with the tracking unit at the right end of the middle row. Each unit stack has its own p-tap strip and carries its middle node's net name as a label. The units sit at a pitch of 14.0 um by 8.5 um. The SENSE, VSS and OUT drains land on three met2 tracks above each row, with VSS between SENSE and OUT, and a met3 link joins the OUT tracks next to the centre. `make pex` reports OUT's extracted capacitance as 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. signoff/aurim_mirror.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (131 devices and 6 ports), and the ratio spread on the extracted array (0.408 % against 0.5 %).
 
 ## Setup and tests
 
-AURIM needs ngspice, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and scipy, and the sign-off command `signoff`, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. A line reading SIGNOFF OPEN means that everything that failed is on signoff/pending.
+AURIM needs ngspice, Magic, netgen, the sky130A PDK under `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` (default /opt/eda/bin/python3) to draw the array, Python 3 with venv, and the sign-off command `signoff`. signoff is a tool that this project needs: it judges every figure against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off. A line reading SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Set up the Python environment once:
-
-```
-python3 -m venv build/venv && . build/venv/bin/activate && pip install numpy scipy pytest matplotlib
-```
-
-Run the tests, then the whole sign-off of every configuration in signoff/:
+Two commands do everything, including the set-up of build/venv from requirements.txt:
 
 ```
+make bench
 make test
-make signoff
 ```
+
+`make bench` draws the array and runs the whole front end at one corner. `make test` runs the unit tests and then the whole sign-off of every configuration in signoff/. .ci/run installs what it needs and calls `make test`.
 
 ## Make targets
 
@@ -75,15 +82,21 @@ make signoff
 | `make bench CORNER=ss_1v62_m40` | runs the whole front end at one corner (transfer, rejection, wake, supply, noise, stability and start-up benches) |
 | `make blocks CORNER=...` | runs the block benches under benches/blocks |
 | `make mc` | runs the 30 fixed-seed mismatch samples on the ratio mirror and prints the ratio spread as sigma/mean |
-| `make wake` | steps PD low with 100 uA flowing and prints the settling time |
+| `make wake` | steps PD low at 100, 5 and 200 uA and prints the settling times and peaks |
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
-| `make test` | runs the pytest suite |
+| `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
+| `make drc`, `make lvs` | runs signoff's DRC or LVS on the drawn array |
+| `make extract` | writes the extracted array to build/extracted/aurim_mirror.spice |
+| `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
+| `make corners` | runs the front end at the four crossing corners, outside CI, and writes doc/corners.rst |
+| `make test` | runs the unit tests, then `make signoff` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
-`make layout`, `make drc lvs pex` and `python -m aurim.model` come with the drawn array and the model. Until then the make targets stop with a message that names the pending item.
+The model of errors and noise (`python -m aurim.model`) and the datasheet are later work and stand on signoff/pending.
 
 ## Documents
 
 - doc/design_review.rst holds the design review of the plan, each case with the run that covers it.
 - doc/design_notes.rst holds the design failures met so far, each with its cause and fix.
+- doc/corners.rst holds the figures of the last `make corners` run at the crossing corners.
