@@ -1,5 +1,6 @@
 """Crossing-corner report writer."""
 
+import datetime
 import pathlib
 import re
 import sys
@@ -24,7 +25,7 @@ crossings to the sign-off's own. The slow-supply crossings take the high resisto
 corner and ff_1v98_m40 the low one. The mirror array is simulated from its extraction and every
 other block from its schematic. The run is outside CI, and its rows gate nothing.
 
-The figures below are those of the last ``make corners`` run. A row that a bench could not
+The figures below are those of the ``make corners`` run that ended at {ended}. A row that a bench could not
 measure, or that missed its limit, is listed as such. transresistance_typical is judged at
 tt_1v80_27 only, so its misses here show the untrimmed load's spread and fail nothing.
 """
@@ -71,8 +72,14 @@ def main(argv):
     results = {corner: read(folder, corner) for corner in CORNERS}
     print(f"corners: read {len(results)} logs from {folder}")
 
-    lines = [INTRO, "Rows", "----", ""] + table(results) + ["", "Printed figures", "---------------", ""]
-    lines += ["Each bench's figures as it printed them, ranges over the levels that it runs.", ""]
+    misses = [f"{name} {status} at {corner} ({value})" for corner, (rows, _) in results.items()
+              for name, (status, value) in rows.items() if status in ("missed", "not measured")]
+    summary = ["Misses of this run, including the rows that are judged at tt_1v80_27 only:", ""]
+    summary += [f"- {miss}" for miss in misses] if misses else ["- none"]
+    ended = max((folder / f"{corner}.log").stat().st_mtime for corner in CORNERS)
+    stamp = datetime.datetime.fromtimestamp(ended, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [INTRO.format(ended=stamp)] + summary + ["", "Rows", "----", ""] + table(results) + ["", "Printed figures", "---------------", ""]
+    lines += ["Each bench's figures as signoff sim summarised them, with ranges over the levels that a bench runs. The summary shortens a long list with 'and N more', and the full figures stay in each run's log.", ""]
     for corner, (_, benches) in results.items():
         lines += [corner, "~" * len(corner), "", "::", ""]
         for bench, figures in benches.items():
