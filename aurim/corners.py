@@ -79,7 +79,7 @@ def main(argv):
     ended = max((folder / f"{corner}.log").stat().st_mtime for corner in CORNERS)
     stamp = datetime.datetime.fromtimestamp(ended, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [INTRO.format(ended=stamp)] + summary + ["", "Rows", "----", ""] + table(results) + ["", "Printed figures", "---------------", ""]
-    lines += ["Each bench's figures as signoff sim summarised them, with ranges over the levels that a bench runs. The summary shortens a long list with 'and N more', and the full figures stay in each run's log.", ""]
+    lines += ["Each bench's figures as signoff sim summarised them, with ranges over the levels that a bench runs. The summary shortens a long list with 'and N more'.", ""]
     for corner, (_, benches) in results.items():
         lines += [corner, "~" * len(corner), "", "::", ""]
         for bench, figures in benches.items():
