@@ -42,6 +42,21 @@ Wake too slow
 Phase margin moved by the 2 mV check
    At 10 mV the margin moved 1.2 to 1.3 degrees when 2 mV was added at INP, from first-stage poles near 50 to 60 MHz at ss_1v62_m40. The nulling resistor was raised to 7.5 kohm, whose zero adds lead, and the move is now below 0.3 degrees.
 
+Mirror array layout
+-------------------
+
+Overlapping implant boxes
+   The first drawing gave 70 npc.2 errors in the kit's KLayout deck, because each pair of bottom-gate contacts had its own npc box and the two overlapped. One npc box now covers both contacts.
+
+OUT too heavy
+   OUT first came to 100.5 fF (68 fF to VSS, 10.6 fF to SENSE, 17.2 fF to VCASN), because its tracks ran about 120 um past the last output unit to a trunk on the right, and 12 um wide drain pads sat 0.16 um from the VCASN strap and under the SENSE track. A met3 link next to the centre now joins the three OUT tracks, each drain is strapped in li1 along the unit with a 1 um met1 finger, and the rows are 8.5 um apart instead of 7.5 um. OUT now has 63.3 fF, 44.9 fF of it to VSS and 7.3 fF to SENSE (make pex).
+
+Via enclosure on the OUT pad
+   via.5a and m2.5 failed in both decks on the OUT pad, which was too small for its vias. The pad is now 0.8 by 0.7 um.
+
+Net names follow the labels
+   The extraction names each middle net after the label text drawn on it, not after the schematic. With two labels traded on a copy of the GDS, LVS still matched and the output stack's middle net took a reference unit's name. A wrong label therefore passes every check, so the label is drawn by the same call as its stack, and the gradient command takes only the label's position and reads the group from the cascode's connection.
+
 Benches
 -------
 
