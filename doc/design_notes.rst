@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while AURIM was designed, with its cause and the fix that was kept. Figures come from the block benches under benches/blocks or the whole-macro benches, run on the schematic with ``signoff sim`` at the corner named.
+Each entry is a failure met while AURIM was designed, with its cause and the fix that was kept. Figures come from the block benches under benches/blocks or the whole-macro benches, run with ``signoff sim`` at the corner named, on the schematic unless the entry says that the mirror array was extracted. A deck outside CI is named as such.
 
 Bias
 ----
@@ -27,6 +27,12 @@ Cascode length
 Supply rejection through VCASP
    The fold first reached only -51.5 dB from VDDA to LOAD at 1 MHz. VCASP follows VDDA poorly (-20 to -26 dB) because the core's current moves about 10 %/V with VDDA, and the error reaches LOAD through the drain junction of the output main. The fold mains were cut from 1000 to 600 um^2 of gate, which keeps the gain sigma estimate at 0.72 % or less, and the path fell to -57.6 dB at ss_1v62_m40.
 
+Fold mismatch
+   The fold's 1:1 copy had a ratio sigma of 0.59 % at tt_1v80_27 over 30 samples, nearly all from the mains (the cascodes alone gave 0.015 %), in a deck outside CI with an ideal 46.5 uA sink at X. gm/I of the mains hardly moves with W/L on this model, so the cut came from gate area: 1400 um^2 a side at L = 1.75 um. Longer mains at the old cascodes took the mains close to VDSAT at ss_1v62_m40, which tripled their capacitance from X to PB and cost 0.6 dB of rejection, so the cascodes went to L = 0.25 um, whose lower VSG gives the mains 95 mV over VDSAT. The ratio sigma is now 0.39 % at tt_1v80_27 in the same deck (0.48 % at ss_1v62_m40) and 0.31 % in chain_mc with the mirror extracted on X, the shorter cascodes raise the 1:1 error at ff_1v98_105 from 0.057 to 0.085 % at 46 uA, and the wake at 5 uA slows, because X now carries 12 pF of gate.
+
+Rejection lost with the array extracted
+   With the mirror extracted (63 fF on OUT, of which 45 fF to VSS) and an estimated 40 fF at X for the route to the fold, the rejection at 1 MHz fell to 41.0 dB at ss_1v62_m40 (psrr, mirror extracted), below the 42 dB that the design keeps. The fold copies into LOAD the ripple current that X's capacitance to VSS draws. A 150 fF MIM capacitor in series with about 95 kohm now hangs from PB, the output main's drain, which follows VDDA like X, and draws a matching current out of the output side. The resistor rolls the branch off near 11 MHz, where the fold stops copying, because a plain capacitor took the 100 MHz rejection at ff_1v98_105 down to 18.3 dB. The capacitor is about two thirds of X's own, so the branch never over-cancels, and the result holds with the route estimate anywhere from 0 to 80 fF (50.1 to 58.3 dB at ff_1v98_105). Rejection now reads 47.9, 51.7 and 53.3 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted).
+
 Buffer
 ------
 
@@ -41,6 +47,10 @@ Wake too slow
 
 Phase margin moved by the 2 mV check
    At 10 mV the margin moved 1.2 to 1.3 degrees when 2 mV was added at INP, from first-stage poles near 50 to 60 MHz at ss_1v62_m40. The nulling resistor was raised to 7.5 kohm, whose zero adds lead, and the move is now below 0.3 degrees.
+
+Buffer offset
+   The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV, against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
+
 
 Mirror array layout
 -------------------
@@ -80,12 +90,3 @@ Wake input below its row
 
 Slow wake at 5 uA
    At 5 uA the fold's gate capacitance at X charges from only 2.3 uA. With the first fold (600 um^2 a side) VOUT settled in 4.07 us at ss_1v62_m40, and with the larger mains that cut the fold's mismatch it had not settled by the end of a 6 us run. The wake deck now runs 16 us at 5 uA, and reads 6.33 us at ss_1v62_m40 (wake, mirror extracted). The wake row is stated at 100 uA, where VOUT settles in 0.44 us, so the 5 uA figure is printed for information. A boost current at X during wake, like the one on VCASN, would shorten it.
-
-Rejection lost with the array extracted
-   With the mirror extracted (63 fF on OUT, of which 45 fF to VSS) and an estimated 40 fF at X for the route to the fold, the rejection at 1 MHz fell to 41.0 dB at ss_1v62_m40 (psrr, extracted array), below the 42 dB that the design keeps. The fold copies into LOAD the ripple current that X's capacitance to VSS draws. A 150 fF MIM capacitor in series with about 95 kohm now hangs from PB, the output main's drain, which follows VDDA like X, and draws a matching current out of the output side. The resistor rolls the branch off near 11 MHz, where the fold stops copying, because a plain capacitor took the 100 MHz rejection at ff_1v98_105 down to 18.3 dB. The capacitor is about two thirds of X's own, so the branch never over-cancels, and the result holds with the route estimate anywhere from 0 to 80 fF (50.1 to 58.3 dB at ff_1v98_105). Rejection now reads 47.9, 51.7 and 53.3 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, extracted array).
-
-Fold mismatch
-   The fold's 1:1 copy had a ratio sigma of 0.59 % at tt_1v80_27 over 30 samples, nearly all from the mains (the cascodes alone gave 0.015 %). gm/I of the mains hardly moves with W/L on this model, so the cut came from gate area: 1400 um^2 a side at L = 1.75 um. Longer mains at the old cascodes took the mains close to VDSAT at ss_1v62_m40, which tripled their capacitance from X to PB and cost 0.6 dB of rejection, so the cascodes went to L = 0.25 um, whose lower VSG gives the mains 95 mV over VDSAT. The ratio sigma is now 0.39 % at tt_1v80_27 (0.48 % at ss_1v62_m40), the shorter cascodes raise the 1:1 error at ff_1v98_105 from 0.057 to 0.085 % at 46 uA, and the wake at 5 uA slows, because X now carries 12 pF of gate.
-
-Buffer offset
-   The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV, against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
