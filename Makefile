@@ -53,7 +53,7 @@ gradient: venv netlist layout
 # the test command: unit tests, then the whole sign-off
 test: pytest signoff
 
-pytest: venv netlist
+pytest: venv netlist layout
 	python3 -m pytest -q tests
 
 signoff: venv netlist layout

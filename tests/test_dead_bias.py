@@ -14,8 +14,15 @@ NODESET = ".nodeset v(xtop.xbias.vbp)={vdd} v(xtop.xbias.vbn)=0\n"
 def project_copy(folder):
     if not shutil.which("signoff") or not shutil.which("ngspice"):
         pytest.fail("signoff and ngspice must be on PATH for this test")
-    for name in ("spice", "benches", "signoff", "aurim", "tests"):
+    for name in ("spice", "benches", "signoff", "aurim", "tests", "layout"):
         shutil.copytree(ROOT / name, folder / name)
+
+    # bring the drawn array, which the sign-off extracts
+    layout = ROOT / "build" / "gds" / "aurim_mirror.gds"
+    if not layout.is_file():
+        pytest.fail(f"{layout} is missing; run make layout first")
+    (folder / "build" / "gds").mkdir(parents=True)
+    shutil.copy(layout, folder / "build" / "gds")
     return folder
 
 
