@@ -76,11 +76,12 @@ lvs: venv netlist layout
 extract: venv netlist layout
 	signoff extract signoff/aurim_mirror.toml
 
-# print OUT's extracted capacitance, then run the ratio spread and the front end's rejection on the extracted array
+# print OUT's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted array
 pex: extract
 	python3 -m aurim.wiring build/extracted/aurim_mirror.spice --net OUT --to VSS,SENSE
 	signoff sim signoff/aurim_mirror.toml mirror_mc --corner tt_1v80_27 --samples 30
-	@set -e; for corner in $(SIGNOFF_CORNERS); do $(SIM) psrr transfer --corner $$corner; done
+	@set -e; for corner in $(SIGNOFF_CORNERS); do $(SIM) psrr --corner $$corner; done
+	$(SIM) transfer --corner tt_1v80_27
 
 # run the front end at the crossings that the sign-off corners leave out, outside CI
 corners: venv netlist layout

@@ -93,6 +93,8 @@ make test
 | `make test` | runs the unit tests, then `make signoff` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
+`signoff sim` judges every row that a bench feeds at the corner that it runs, including transresistance_typical, which the sign-off holds at tt_1v80_27 only. At ss_1v62_m40 and ff_1v98_105 that row misses by the untrimmed load's spread, so `make bench` ends with an error there after printing every figure.
+
 The model of errors and noise (`python -m aurim.model`) and the datasheet are later work and stand on signoff/pending.
 
 ## Documents
