@@ -29,7 +29,7 @@ Instantiate it as `Xaurim IIN VOUT PD VDDA VSS aurim` after `.include spice/auri
 
 ## Results
 
-The extracted figures come from `signoff run signoff/aurim.toml` in the working tree on 2026-12-25, with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's.
+The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25 (the same figures as a run in the working tree), with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
