@@ -1,0 +1,137 @@
+AURIM datasheet
+===============
+
+AURIM is a current-sense front end for the power-gating controller of a processor on SKY130. It takes the 5 to 200 uA current from the replica sense device of a power-gated domain's header and returns 2.0 kohm times that current, 10 to 400 mV, to drive the sampling capacitor of the chip's ADC.
+
+The input current sinks into the sense node of a low-voltage cascode NMOS mirror. The mirror is an array of interleaved unit transistors, 21 units and a half-width unit on the reference side against 10 on the output side, so it divides the input by 2.15. Its output is copied by a cascoded PMOS 1:1 fold into a 4.3 kohm res_high_po load, and a two-stage Miller buffer copies the load's voltage to VOUT. The gain is set by the mirror's ratio and the load's value, so it holds while the processor's logic shakes VDDA. A beta-multiplier bias with its own start-up feeds the cascodes and the buffer, and PD stops every current.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Pin
+     - Type
+     - Description
+   * - IIN
+     - input, current
+     - Sense current, 5 to 200 uA, sunk into the sense node. The node sits at one NMOS VGS above VSS (0.4 to 0.9 V over the corners), so the sense device must keep its headroom down to that level.
+   * - VOUT
+     - output, analog
+     - 2.0 kohm times IIN, 10 to 400 mV, for a capacitive ADC input of 2 pF.
+   * - PD
+     - input, digital
+     - High powers the macro down. 1.8 V CMOS level from the controller.
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V.
+   * - VSS
+     - ground
+     -
+
+Instantiate the macro as ``Xaurim IIN VOUT PD VDDA VSS aurim`` after ``.include spice/aurim.spice``.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - VDDA
+     - 1.62
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 105
+     - C
+   * - IIN
+     - 5
+     - 200
+     - uA
+   * - Load on VOUT (capacitive)
+     -
+     - 2
+     - pF
+
+The figures below were simulated with the input fed through a PMOS sense device of W 100 um and L 0.5 um from a domain supply equal to VDDA, with the PD signal from a sky130_fd_sc_hd__buf_2 driver and with 2 pF of MIM capacitance on VOUT. No resistive load on VOUT was simulated.
+
+Operation
+---------
+
+With PD low and the bias running, VOUT follows IIN with a transresistance of 2.0034 kohm at tt_1v80_27 and 100 uA. Before trim, the transresistance follows the load's sheet resistance, which moves it by about 10 % at the slow and fast corners (2.198 kohm at ss_1v62_m40 and 1.799 kohm at ff_1v98_105). The slope error, which the specification judges against the load's own simulated value, stays within 0.21 % at every corner.
+
+Powering down and waking
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+When PD goes high the bias, the fold and the buffer turn off, the buffer pulls VOUT to VSS, and the sense node is clamped. The macro then draws 0.0039 uA from VDDA at ff_1v98_105. When PD falls, the bias starts in about 0.5 us, the clamp on the sense node is released once the cascode bias is up, and VOUT settles within 1 % at 100 uA in 0.44 us at ss_1v62_m40. At 5 uA the fold's 12 pF of gate at node X charges from 2.3 uA, so VOUT takes 6.3 us at ss_1v62_m40 and 3.7 us at tt_1v80_27. Allow for that time before you sample a small current after a wake.
+
+Loading VOUT
+~~~~~~~~~~~~
+
+The buffer is stable with 2 pF on VOUT, with a phase margin of at least 61.9 degrees at every corner and output level. It was designed and simulated only for a capacitive load. Its output stage sinks through a wide NMOS and sources about 40 uA at tt_1v80_27, so keep DC loads off VOUT.
+
+Trim
+~~~~
+
+The macro has no trim yet. A trim DAC on the load and a digital search of the buffer's offset are planned. Until then the absolute transresistance carries the load's process spread, and each part carries the buffer's offset, whose sigma is 1.71 mV (0.85 % of VOUT at 100 uA, 8.5 % at 10 uA).
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification and of the project's own sign-off at each corner where it is judged, from the extracted mirror array and from the schematic side by side. The extracted figures come from ``signoff run signoff/aurim.toml``, where the mirror array is simulated from its extraction and every other block from its schematic. The schematic figures come from ``signoff sim`` with ``--schematic`` on the same benches, where the mirror carries no wire capacitance. The runs are named in the table's own heading.
+
+.. include:: datasheet/table.rst
+
+Curves
+------
+
+The curves are drawn by ``make datasheet`` from signoff runs that it starts itself. doc/datasheet/runs.rst names the run behind each picture, with its date and netlist.
+
+MODEL_AND_CURVES
+
+Mismatch
+--------
+
+Over 30 fixed-seed mismatch samples at tt_1v80_27 (chain_mc and offset, mirror extracted), the spread of VOUT against each sample's own load value is 1.13 % at 100 uA and 8.7 % at 10 uA. The buffer's offset (1.71 mV sigma) gives most of it, then the mirror's ratio (0.41 %) and the fold's 1:1 copy (0.31 %). The project's stretch targets of 0.7 % and 4 % are not met, because the offset target of 0.7 mV would need an input pair about five times larger, which costs the buffer's phase margin at ff_1v98_105. The trim will take out the offset. The load's own value spreads by 0.92 %, which the trim will also take out.
+
+Crossing corners
+----------------
+
+``make corners`` runs the front end at ss_1v62_105, ff_1v98_m40, sf_1v62_m40 and fs_1v62_105, outside CI. Every row was met at every crossing except transresistance_typical, which the sign-off judges at tt_1v80_27 only and which follows the untrimmed load (1.70 to 2.35 kohm). doc/corners.rst gives each figure with its run.
+
+Planted faults
+--------------
+
+The sign-off applies each planted fault to a copy of the project and checks that the row it names fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Caught by
+     - Result
+   * - One finger of the fold's output main left out
+     - slope_error
+     - FAULT_FOLD
+   * - Start-up branch left unconnected
+     - bias_startup
+     - FAULT_STARTUP
+   * - A reference unit and the output unit beside it drawn in each other's slots
+     - ratio_gradient
+     - FAULT_LAYOUT
+
+Layout
+------
+
+.. image:: aurim_mirror_layout.png
+
+The mirror array is 197.5 by 45.2 um. It holds the 3 x 11 units, the half unit and half dummy in the middle row, and a ring of dummies with the tracking unit at the right end of the middle row. Every unit stack has its own p-tap strip and the same surroundings, and its middle node carries its net name as a label. The SENSE, VSS and OUT drains land on three met2 tracks above each row, with VSS between SENSE and OUT. The array passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS. OUT carries 44.9 fF to VSS and 7.3 fF to SENSE (make pex). The route from the array to the fold is not drawn, and the sign-off carries an estimated 40 fF for it at node X.
