@@ -43,6 +43,28 @@ def unit_current_sigma(gm_over_id, sigma_vth, sigma_beta=0.0):
     return math.sqrt(sigma_beta**2 + (gm_over_id * sigma_vth) ** 2)
 
 
+def cascode_current_sigma(gds_over_id, cascode_share, sigma_vth):
+    """Relative sigma of a stack's current from its cascode's threshold.
+
+    A threshold shift dVT of the cascode moves the middle node by -share dVT, with
+    share = gm_c / (gm_c + gmb_c + gds_c + gds_b), and the bottom's current follows by
+    gds_b/I times that.
+    """
+    gds_over_id = _non_negative("gds_over_id", gds_over_id)
+    cascode_share = _non_negative("cascode_share", cascode_share)
+    if cascode_share > 1:
+        raise ValueError(f"cascode_share must not exceed 1, got {cascode_share}")
+    sigma_vth = _non_negative("sigma_vth", sigma_vth)
+    return gds_over_id * cascode_share * sigma_vth
+
+
+def stack_current_sigma(bottom_sigma, cascode_sigma):
+    """Relative sigma of a cascoded unit: its bottom's and its cascode's terms in power."""
+    bottom_sigma = _non_negative("bottom_sigma", bottom_sigma)
+    cascode_sigma = _non_negative("cascode_sigma", cascode_sigma)
+    return math.hypot(bottom_sigma, cascode_sigma)
+
+
 def vth_sigma(avt_mv_um, width_um, length_um):
     """Pelgrom threshold sigma in volts, AVT / sqrt(W L)."""
     avt_mv_um = _positive("avt_mv_um", avt_mv_um)
@@ -53,15 +75,18 @@ def vth_sigma(avt_mv_um, width_um, length_um):
 
 # Ratio of interleaved groups
 
-def ratio_spread(unit_sigma, outputs=10, references=21, supplementary=0.5, supplementary_sigma=None):
+def ratio_spread(unit_sigma, outputs=10, references=21, supplementary=0.5, supplementary_sigma=None,
+                 output_sigma=None):
     """First-order relative sigma of R = outputs / (references + supplementary).
 
-    Every unit current is independent with relative sigma unit_sigma. The
-    supplementary device carries supplementary times a unit's current with
-    relative sigma supplementary_sigma, by default unit_sigma scaled by
-    area, unit_sigma / sqrt(supplementary).
+    Every unit current is independent with relative sigma unit_sigma, or
+    output_sigma for the output group when it is given. The supplementary
+    device carries supplementary times a unit's current with relative sigma
+    supplementary_sigma, by default unit_sigma scaled by area,
+    unit_sigma / sqrt(supplementary).
     """
     unit_sigma = _positive("unit_sigma", unit_sigma)
+    output_sigma = unit_sigma if output_sigma is None else _positive("output_sigma", output_sigma)
     outputs = _count("outputs", outputs)
     references = _count("references", references)
     supplementary = _non_negative("supplementary", supplementary)
@@ -71,7 +96,7 @@ def ratio_spread(unit_sigma, outputs=10, references=21, supplementary=0.5, suppl
 
     # Add the relative variances of numerator and denominator
     denominator = references + supplementary
-    numerator_variance = unit_sigma**2 / outputs
+    numerator_variance = output_sigma**2 / outputs
     denominator_variance = (
         references * unit_sigma**2 + (supplementary * supplementary_sigma) ** 2
     ) / denominator**2
