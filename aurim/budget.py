@@ -186,7 +186,7 @@ def run_deck(folder, bench, header, netlist, iin):
 
 # Printed figures
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$")
 CONTRIBUTION = re.compile(r"^onoise_total([._]\S+) = (\S+)$")
 
 

@@ -136,3 +136,46 @@ def test_gradient_shift_along_y():
 def test_gradient_shift_bad_input(slots, gradient, message):
     with pytest.raises(ValueError, match=message):
         matching.gradient_shift_pct(slots, gradient, 10.0)
+
+
+# Cascoded stacks
+
+def test_cascode_current_sigma_by_hand():
+    # gds/I of 0.8 /V, a share of 0.75 and 2 mV of cascode threshold sigma give 1.2e-3.
+    assert matching.cascode_current_sigma(0.8, 0.75, 0.002) == pytest.approx(1.2e-3, rel=1e-12)
+    assert matching.cascode_current_sigma(0.0, 0.75, 0.002) == 0.0
+
+
+def test_stack_current_sigma_adds_in_power():
+    assert matching.stack_current_sigma(0.009, 0.0012) == pytest.approx(math.sqrt(0.009**2 + 0.0012**2), rel=1e-12)
+    assert matching.stack_current_sigma(0.003, 0.004) == pytest.approx(0.005, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        ((-0.8, 0.75, 0.002), "gds_over_id must not be negative"),
+        ((0.8, 1.5, 0.002), "cascode_share must not exceed 1"),
+        ((0.8, 0.75, float("nan")), "sigma_vth must be finite"),
+    ],
+)
+def test_cascode_current_sigma_bad_input(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        matching.cascode_current_sigma(*arguments)
+
+
+def test_output_group_sigma():
+    # Outputs at twice the unit sigma: 4 x 1e-4 / 10 in the numerator, the denominator as before.
+    expected = math.sqrt(4e-4 / 10 + (21 * 1e-4 + (0.5 * 0.015) ** 2) / 21.5**2)
+    assert matching.ratio_spread(0.01, supplementary_sigma=0.015, output_sigma=0.02) == pytest.approx(expected, rel=1e-12)
+    drawn_outputs = np.random.default_rng(7).normal(1.0, 0.02, (200000, 10)).sum(axis=1)
+    drawn_references = np.random.default_rng(8).normal(1.0, 0.01, (200000, 21)).sum(axis=1)
+    drawn_half = 0.5 * np.random.default_rng(9).normal(1.0, 0.015, 200000)
+    ratio = drawn_outputs / (drawn_references + drawn_half)
+    assert expected == pytest.approx(ratio.std(ddof=1) / ratio.mean(), rel=0.02)
+
+
+def test_equal_units_with_half_at_its_own_current():
+    # A half unit carrying 0.48 of a unit enters as 0.48 of a unit with its own sigma.
+    expected = math.sqrt(1e-4 / 10 + (21 * 1e-4 + (0.48 * 0.014) ** 2) / 21.48**2)
+    assert matching.ratio_spread(0.01, supplementary=0.48, supplementary_sigma=0.014) == pytest.approx(expected, rel=1e-12)
