@@ -299,6 +299,7 @@ def unit_budget(text):
         raise BudgetError(f"budget_unit: {error}") from None
     found = {"ratio_spread": spread, "gm_id_unit": unit["gm_id_reference"]}
     found.update(unit)
+    found.update(require(figures, ["op_vcasn_v", "sense_v", "x_v", "mirror_ratio"], "budget_unit"))
     return found
 
 
@@ -328,6 +329,7 @@ def noise_budget(text):
     found["noise_mirror_current_narms"] = block("mirror_current", "mirror") * 1e9
     found["noise_fold_current_narms"] = block("fold_current", "fold") * 1e9
     found["load_ohm"] = figures["load_ohm"]
+    found["noise_vcasn_v"] = require(parse_figures(text, "budget_noise"), ["op_vcasn_v"], "budget_noise")["op_vcasn_v"]
     return found
 
 
@@ -356,7 +358,16 @@ def supply_budget(text):
     found["psrr_1mhz_db"], found["psrr_100mhz_db"] = supply_rejection({name: tuple(pair) for name, pair in paths.items()})
     found["psrr_chain_1mhz_db"] = figures["chain_psrr_1mhz_db"]
     found["psrr_chain_100mhz_db"] = figures["chain_psrr_100mhz_db"]
+    found["supply_vcasn_v"] = require(figures, ["op_vcasn_v"], "budget_supply")["op_vcasn_v"]
     return found
+
+
+# Check that the benches share one operating point
+def same_operating_point(found, tolerance_v=0.005):
+    for name in ("noise_vcasn_v", "supply_vcasn_v"):
+        if abs(found[name] - found["op_vcasn_v"]) > tolerance_v:
+            raise BudgetError(f"VCASN reads {found[name]:.4f} V in {name.split('_')[0]} against {found['op_vcasn_v']:.4f} V "
+                              f"in the unit bench, so the block benches do not share one operating point")
 
 
 def run_budget(folder, header, netlist, iin):
@@ -376,7 +387,16 @@ def run_budget(folder, header, netlist, iin):
     for bench in DECKS:
         print(f"budget: running {bench} at {iin * 1e6:g} uA", file=sys.stderr)
         found.update(readers[bench](run_deck(folder, bench, header, netlist, iin)))
+    same_operating_point(found)
     return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BudgetError(f"cannot read {text!r} as a current")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1.0)
 
 
 def environment(name):
@@ -389,7 +409,7 @@ def environment(name):
 def main():
     folder = environment("SIGNOFF_DIR")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    iin = float(os.environ.get("SIGNOFF_IIN") or 100e-6)
+    iin = spice_number(os.environ.get("SIGNOFF_IIN") or "100u")
     for name, value in run_budget(folder, header, netlist, iin).items():
         print(f"{name} = {value:.6g}")
 

@@ -272,3 +272,21 @@ def test_kit_threshold_sigma_by_a_run(tmp_path):
           f"{sigma(values['c']) * 1e3:.4f} mV at W 12 L 0.5 against {budget.nfet_vth_sigma(12, 0.5) * 1e3:.4f}")
     assert sigma(values["b"]) == pytest.approx(budget.nfet_vth_sigma(12, 3), rel=0.15)
     assert sigma(values["c"]) == pytest.approx(budget.nfet_vth_sigma(12, 0.5), rel=0.15)
+
+
+def test_benches_off_one_operating_point_fail():
+    found = {"op_vcasn_v": 0.769, "noise_vcasn_v": 0.770, "supply_vcasn_v": 0.769}
+    budget.same_operating_point(found)
+    found["supply_vcasn_v"] = 0.78
+    with pytest.raises(budget.BudgetError, match="VCASN reads 0.7800 V in supply .* do not share one operating point"):
+        budget.same_operating_point(found)
+
+
+@pytest.mark.parametrize("text, value", [("100u", 1e-4), ("5e-6", 5e-6), ("0.2m", 2e-4), (" 10U ", 1e-5)])
+def test_signoff_current_is_read(text, value):
+    assert budget.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_unreadable_signoff_current_fails():
+    with pytest.raises(budget.BudgetError, match="cannot read '100 uA' as a current"):
+        budget.spice_number("100 uA")
