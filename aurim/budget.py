@@ -13,7 +13,6 @@ from aurim import matching
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "blocks"
 DECKS = ("budget_unit", "budget_noise", "budget_supply")
-BLOCKS = ("mirror", "fold", "load", "buffer", "bias")
 FREQUENCIES = ("1mhz", "100mhz")
 
 # Threshold mismatch of nfet_01v8
@@ -57,19 +56,20 @@ def nfet_vth_sigma(width_um, length_um):
     return matching.vth_sigma(NFET_AVT_MV_UM, width_um, length_um) * nfet_size_factor(width_um, length_um)
 
 
-# sigma_I/I = sqrt(sigma_beta^2 + (gm/I sigma_VT,bottom)^2 + (gds/I share sigma_VT,cascode)^2)
-def stack_sigma(gm_over_id, gds_over_id, cascode_share, sizes):
-    bottom = matching.unit_current_sigma(gm_over_id, nfet_vth_sigma(*sizes["bottom"]), NFET_SIGMA_BETA)
-    cascode = matching.cascode_current_sigma(gds_over_id, cascode_share, nfet_vth_sigma(*sizes["cascode"]))
-    return matching.stack_current_sigma(bottom, cascode)
+# sigma_I/I = sqrt((b sigma_beta)^2 + (b gm/I sigma_VT,bottom)^2 + (gds/I s sigma_VT,cascode)^2)
+# with b the bottom's share and s the cascode's share of the middle node's conductance
+def stack_sigma(unit, group, sizes):
+    bottom = matching.unit_current_sigma(unit[f"gm_id_{group}"], nfet_vth_sigma(*sizes["bottom"]), NFET_SIGMA_BETA)
+    cascode = matching.cascode_current_sigma(unit[f"gds_id_{group}"], unit[f"cascode_share_{group}"], nfet_vth_sigma(*sizes["cascode"]))
+    return matching.stack_current_sigma(bottom, cascode, unit[f"bottom_share_{group}"])
 
 
 # sigma_R/R of 10 outputs over 21 references plus the half unit at its own current and sigma
 def ratio_spread(unit):
-    """Relative sigma of the mirror ratio from the unit bench's gm/I, gds/I and cascode shares."""
-    reference = stack_sigma(unit["gm_id_reference"], unit["gds_id_reference"], unit["cascode_share_reference"], UNIT)
-    output = stack_sigma(unit["gm_id_output"], unit["gds_id_output"], unit["cascode_share_output"], UNIT)
-    half = stack_sigma(unit["gm_id_half"], unit["gds_id_half"], unit["cascode_share_half"], HALF)
+    """Relative sigma of the mirror ratio from the unit bench's gm/I, gds/I and conductance shares."""
+    reference = stack_sigma(unit, "reference", UNIT)
+    output = stack_sigma(unit, "output", UNIT)
+    half = stack_sigma(unit, "half", HALF)
     return matching.ratio_spread(reference, OUTPUT_UNITS, REFERENCE_UNITS, unit["half_current_ratio"], half, output)
 
 
@@ -77,7 +77,7 @@ def ratio_spread(unit):
 
 # v = i_mirror R_load G_fold G_buffer
 def mirror_noise_at_vout(current_rms, load_ohm, fold_gain, buffer_gain):
-    return _finite("current_rms", current_rms) * _finite("load_ohm", load_ohm) * _finite("fold_gain", fold_gain) * _finite("buffer_gain", buffer_gain)
+    return fold_noise_at_vout(current_rms, load_ohm, buffer_gain) * _finite("fold_gain", fold_gain)
 
 
 # v = i_fold R_load G_buffer
@@ -123,7 +123,7 @@ def bias_path(bias_vout, vcasp_load, vcasp_ripple, buffer_gain):
 
 # PSRR = -20 log10 |sum of H_k|, the paths carrying one ripple in amplitude and phase
 def rejection_db(transfers):
-    total = sum(_finite(f"transfer {name}", complex(value)) for name, value in transfers.items())
+    total = sum(complex(_finite(f"transfer {name}", value)) for name, value in transfers.items())
     if abs(total) == 0:
         raise ValueError("the paths add to zero, so the rejection is unbounded")
     return -20.0 * math.log10(abs(total))
@@ -284,9 +284,8 @@ def transfer(figures, name, frequency, bench):
 
 # Budget from the block benches
 
-UNIT_FIGURES = ["gm_id_reference", "gds_id_reference", "cascode_share_reference", "gm_id_output",
-                "gds_id_output", "cascode_share_output", "gm_id_half", "gds_id_half", "cascode_share_half",
-                "half_current_ratio"]
+UNIT_FIGURES = [f"{figure}_{group}" for group in ("reference", "output", "half")
+                for figure in ("gm_id", "gds_id", "cascode_share", "bottom_share")] + ["half_current_ratio"]
 NOISE_FIGURES = ["load_ohm", "fold_gain", "buffer_gain", "chain_noise_uvrms"]
 
 
@@ -356,6 +355,10 @@ def supply_budget(text):
             found[f"path_{name}_{frequency}_deg"] = math.degrees(cmath.phase(value))
         found[f"buffer_gain_{frequency}"] = abs(gain)
     found["psrr_1mhz_db"], found["psrr_100mhz_db"] = supply_rejection({name: tuple(pair) for name, pair in paths.items()})
+
+    # add the amplitudes alone too, as a budget that ignores the phases would
+    amplitudes = {name: tuple(abs(value) for value in pair) for name, pair in paths.items()}
+    found["psrr_amplitude_sum_1mhz_db"], found["psrr_amplitude_sum_100mhz_db"] = supply_rejection(amplitudes)
     found["psrr_chain_1mhz_db"] = figures["chain_psrr_1mhz_db"]
     found["psrr_chain_100mhz_db"] = figures["chain_psrr_100mhz_db"]
     found["supply_vcasn_v"] = require(figures, ["op_vcasn_v"], "budget_supply")["op_vcasn_v"]
@@ -377,7 +380,7 @@ def run_budget(folder, header, netlist, iin):
     degrees), ratio_spread as sigma/mean.
     """
     iin = _finite("iin", iin)
-    if not 5e-6 <= iin <= 200e-6:
+    if not 5e-6 * (1 - 1e-9) <= iin <= 200e-6 * (1 + 1e-9):
         raise BudgetError(f"iin must lie between 5 and 200 uA, got {iin:g} A")
     for path in (header, netlist):
         if not pathlib.Path(path).is_file():

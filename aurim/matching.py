@@ -58,11 +58,20 @@ def cascode_current_sigma(gds_over_id, cascode_share, sigma_vth):
     return gds_over_id * cascode_share * sigma_vth
 
 
-def stack_current_sigma(bottom_sigma, cascode_sigma):
-    """Relative sigma of a cascoded unit: its bottom's and its cascode's terms in power."""
+def stack_current_sigma(bottom_sigma, cascode_sigma, bottom_share=1.0):
+    """Relative sigma of a cascoded unit: its bottom's and its cascode's terms in power.
+
+    The cascode degenerates the bottom. A current step dI lifts the middle node by
+    dI / (gm_c + gmb_c + gds_c), which the bottom's gds gives back, so the bottom's term
+    shrinks to bottom_share = (gm_c + gmb_c + gds_c) / (gm_c + gmb_c + gds_c + gds_b) of
+    its value at a fixed drain.
+    """
     bottom_sigma = _non_negative("bottom_sigma", bottom_sigma)
     cascode_sigma = _non_negative("cascode_sigma", cascode_sigma)
-    return math.hypot(bottom_sigma, cascode_sigma)
+    bottom_share = _non_negative("bottom_share", bottom_share)
+    if bottom_share > 1:
+        raise ValueError(f"bottom_share must not exceed 1, got {bottom_share}")
+    return math.hypot(bottom_share * bottom_sigma, cascode_sigma)
 
 
 def vth_sigma(avt_mv_um, width_um, length_um):

@@ -18,12 +18,11 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 def equal_units(gm_over_id):
     """Unit bench figures for stacks whose cascodes add nothing and whose half unit carries half."""
-    return {
-        "gm_id_reference": gm_over_id, "gds_id_reference": 0.0, "cascode_share_reference": 0.0,
-        "gm_id_output": gm_over_id, "gds_id_output": 0.0, "cascode_share_output": 0.0,
-        "gm_id_half": gm_over_id, "gds_id_half": 0.0, "cascode_share_half": 0.0,
-        "half_current_ratio": 0.5,
-    }
+    figures = {"half_current_ratio": 0.5}
+    for group in ("reference", "output", "half"):
+        figures.update({f"gm_id_{group}": gm_over_id, f"gds_id_{group}": 0.0, f"cascode_share_{group}": 0.0,
+                        f"bottom_share_{group}": 1.0})
+    return figures
 
 
 def test_kit_threshold_sigma_by_hand():
@@ -52,8 +51,11 @@ def test_ratio_spread_counts_the_cascodes():
     for group in ("reference", "output", "half"):
         figures[f"gds_id_{group}"] = 0.8
         figures[f"cascode_share_{group}"] = 0.75
-    unit = math.hypot(10 * budget.nfet_vth_sigma(12, 3), 0.6 * budget.nfet_vth_sigma(12, 0.5))
-    half = math.hypot(10 * budget.nfet_vth_sigma(6, 3), 0.6 * budget.nfet_vth_sigma(6, 0.5))
+    # A bottom share of 0.96 cuts each bottom's term by 4 %.
+    for group in ("reference", "output", "half"):
+        figures[f"bottom_share_{group}"] = 0.96
+    unit = math.hypot(0.96 * 10 * budget.nfet_vth_sigma(12, 3), 0.6 * budget.nfet_vth_sigma(12, 0.5))
+    half = math.hypot(0.96 * 10 * budget.nfet_vth_sigma(6, 3), 0.6 * budget.nfet_vth_sigma(6, 0.5))
     expected = math.sqrt(unit**2 / 10 + (21 * unit**2 + (0.5 * half) ** 2) / 21.5**2)
     assert budget.ratio_spread(figures) == pytest.approx(expected, rel=1e-12)
 
@@ -287,6 +289,18 @@ def test_signoff_current_is_read(text, value):
     assert budget.spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
+def test_range_ends_are_accepted():
+    # 5 times 1e-6 lands a hair below 5e-6 in floating point.
+    assert budget.spice_number("5u") < 5e-6
+    with pytest.raises(budget.BudgetError, match="is missing"):
+        budget.run_budget("/nowhere", "/nowhere/header.spice", "/nowhere/cells.spice", budget.spice_number("5u"))
+
+
 def test_unreadable_signoff_current_fails():
     with pytest.raises(budget.BudgetError, match="cannot read '100 uA' as a current"):
         budget.spice_number("100 uA")
+
+
+def test_unreadable_transfer_fails():
+    with pytest.raises(ValueError, match="transfer fold must be a number, got 'loud'"):
+        budget.supply_rejection({"fold": ("loud", 0.01)})

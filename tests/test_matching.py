@@ -150,6 +150,11 @@ def test_stack_current_sigma_adds_in_power():
     assert matching.stack_current_sigma(0.009, 0.0012) == pytest.approx(math.sqrt(0.009**2 + 0.0012**2), rel=1e-12)
     assert matching.stack_current_sigma(0.003, 0.004) == pytest.approx(0.005, rel=1e-12)
 
+    # A bottom share of 0.5 halves the bottom's term only.
+    assert matching.stack_current_sigma(0.006, 0.004, 0.5) == pytest.approx(0.005, rel=1e-12)
+    with pytest.raises(ValueError, match="bottom_share must not exceed 1"):
+        matching.stack_current_sigma(0.006, 0.004, 1.2)
+
 
 @pytest.mark.parametrize(
     "arguments, message",

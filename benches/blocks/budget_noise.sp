@@ -33,10 +33,14 @@ Hfold fold_current 0 Vfold 1
 save all
 
 * trim the source so that iin flows in
+* Repeat the step, because the leak through the source resistance moves with SENSE, which
+* one step leaves 5 % off at 5 uA.
 op
-let newsource = target - (i(vin) - target)
-alter Inoise dc = $&newsource
-op
+repeat 3
+  let newsource = @inoise[dc] - (i(vin) - target)
+  alter Inoise dc = $&newsource
+  op
+end
 let iin = i(vin)
 let vcasn = v(xopen.vcasn)
 let load_ohm = v(load) / i(vfold)

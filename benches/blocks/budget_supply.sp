@@ -39,9 +39,11 @@ save all
 
 * trim the reference so that iin flows in
 op
-let newref = target * target / i(vin)
-alter Iref dc = $&newref
-op
+repeat 2
+  let newref = @iref[dc] * target / i(vin)
+  alter Iref dc = $&newref
+  op
+end
 let iin = i(vin)
 let expected = iin * v(copy) / (100u / 2.15) / 2.15
 let error = 100 * (v(vout) / expected - 1)

@@ -46,9 +46,11 @@ save all
 
 * trim the reference so that iin flows in
 op
-let newref = target * target / i(vin)
-alter Iref dc = $&newref
-op
+repeat 2
+  let newref = @iref[dc] * target / i(vin)
+  alter Iref dc = $&newref
+  op
+end
 let iin = i(vin)
 let vcasn = v(xopen.vcasn)
 let ratio = -i(vmirror) / iin
@@ -63,16 +65,22 @@ let unit = @m.xbreference.msky130_fd_pr__nfet_01v8[id]
 let unit_ratio = unit * 21.5 / iin
 let gm_id_reference = @m.xbreference.msky130_fd_pr__nfet_01v8[gm] / unit
 let gds_id_reference = @m.xbreference.msky130_fd_pr__nfet_01v8[gds] / unit
-let share_reference = @m.xcreference.msky130_fd_pr__nfet_01v8[gm] / (@m.xcreference.msky130_fd_pr__nfet_01v8[gm] + @m.xcreference.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcreference.msky130_fd_pr__nfet_01v8[gds] + @m.xbreference.msky130_fd_pr__nfet_01v8[gds])
+let cascode_reference = @m.xcreference.msky130_fd_pr__nfet_01v8[gm] + @m.xcreference.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcreference.msky130_fd_pr__nfet_01v8[gds]
+let share_reference = @m.xcreference.msky130_fd_pr__nfet_01v8[gm] / (cascode_reference + @m.xbreference.msky130_fd_pr__nfet_01v8[gds])
+let bottom_share_reference = cascode_reference / (cascode_reference + @m.xbreference.msky130_fd_pr__nfet_01v8[gds])
 let output = @m.xboutput.msky130_fd_pr__nfet_01v8[id]
 let gm_id_output = @m.xboutput.msky130_fd_pr__nfet_01v8[gm] / output
 let gds_id_output = @m.xboutput.msky130_fd_pr__nfet_01v8[gds] / output
-let share_output = @m.xcoutput.msky130_fd_pr__nfet_01v8[gm] / (@m.xcoutput.msky130_fd_pr__nfet_01v8[gm] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gds] + @m.xboutput.msky130_fd_pr__nfet_01v8[gds])
+let cascode_output = @m.xcoutput.msky130_fd_pr__nfet_01v8[gm] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gds]
+let share_output = @m.xcoutput.msky130_fd_pr__nfet_01v8[gm] / (cascode_output + @m.xboutput.msky130_fd_pr__nfet_01v8[gds])
+let bottom_share_output = cascode_output / (cascode_output + @m.xboutput.msky130_fd_pr__nfet_01v8[gds])
 let half = @m.xbhalf.msky130_fd_pr__nfet_01v8[id]
 let half_ratio = half / unit
 let gm_id_half = @m.xbhalf.msky130_fd_pr__nfet_01v8[gm] / half
 let gds_id_half = @m.xbhalf.msky130_fd_pr__nfet_01v8[gds] / half
-let share_half = @m.xchalf.msky130_fd_pr__nfet_01v8[gm] / (@m.xchalf.msky130_fd_pr__nfet_01v8[gm] + @m.xchalf.msky130_fd_pr__nfet_01v8[gmbs] + @m.xchalf.msky130_fd_pr__nfet_01v8[gds] + @m.xbhalf.msky130_fd_pr__nfet_01v8[gds])
+let cascode_half = @m.xchalf.msky130_fd_pr__nfet_01v8[gm] + @m.xchalf.msky130_fd_pr__nfet_01v8[gmbs] + @m.xchalf.msky130_fd_pr__nfet_01v8[gds]
+let share_half = @m.xchalf.msky130_fd_pr__nfet_01v8[gm] / (cascode_half + @m.xbhalf.msky130_fd_pr__nfet_01v8[gds])
+let bottom_share_half = cascode_half / (cascode_half + @m.xbhalf.msky130_fd_pr__nfet_01v8[gds])
 let reference_cascode_current = @m.xcreference.msky130_fd_pr__nfet_01v8[id] / unit
 echo "unit_current_ratio = $&unit_ratio"
 echo "cascode_current_ratio = $&reference_cascode_current"
@@ -84,12 +92,15 @@ if abs(iin / target - 1) < 0.005 & vcasn > 0.3 & abs(unit_ratio - 1) < 0.02 & ab
   echo "gm_id_reference = $&gm_id_reference"
   echo "gds_id_reference = $&gds_id_reference"
   echo "cascode_share_reference = $&share_reference"
+  echo "bottom_share_reference = $&bottom_share_reference"
   echo "gm_id_output = $&gm_id_output"
   echo "gds_id_output = $&gds_id_output"
   echo "cascode_share_output = $&share_output"
+  echo "bottom_share_output = $&bottom_share_output"
   echo "gm_id_half = $&gm_id_half"
   echo "gds_id_half = $&gds_id_half"
   echo "cascode_share_half = $&share_half"
+  echo "bottom_share_half = $&bottom_share_half"
   echo "half_current_ratio = $&half_ratio"
 else
   echo "operating point not reached, so gm/I is reported as 0"
