@@ -304,3 +304,55 @@ def test_unreadable_signoff_current_fails():
 def test_unreadable_transfer_fails():
     with pytest.raises(ValueError, match="transfer fold must be a number, got 'loud'"):
         budget.supply_rejection({"fold": ("loud", 0.01)})
+
+
+# Runs on the schematic
+
+def schematic_files(folder):
+    """A typical-corner header in the sign-off's form and the five blocks' schematics."""
+    names = ["continuous/parameters_fet_tt", "continuous/parameters_res_nom", "continuous/parameters_cap_nom",
+             "continuous/models_global", "continuous/models_fet", "continuous/models_bjt",
+             "continuous/models_diodes", "continuous/models_resistors", "continuous/models_capacitors",
+             "corners/tt", "corners/tt/specialized_cells", "rescap/res_typical__cap_typical",
+             "rescap/res_typical__cap_typical__lin"]
+    header = ["* tt_1v80_27", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    header += [f".include {PDK}/{name}.spice" for name in names]
+    header += [".option seed=1", ".temp 27", ".param vdd=1.8", ".param vdd_domain=1.8"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    cells = [(budget.ROOT / "spice" / f"aurim_{block}.spice").read_text()
+             for block in ("bias", "mirror", "fold", "load", "buffer")]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def test_budget_agrees_with_its_own_chain_on_the_schematic(tmp_path):
+    header, cells = schematic_files(tmp_path)
+    print("test: running the budget's decks on the schematic at tt_1v80_27")
+    found = budget.run_budget(tmp_path, header, cells, 100e-6)
+
+    # The block sums must land on the whole chain's own figures in the same decks.
+    assert found["noise_uvrms"] == pytest.approx(found["noise_chain_uvrms"], rel=5e-3)
+    assert found["psrr_1mhz_db"] == pytest.approx(found["psrr_chain_1mhz_db"], abs=0.05)
+    assert found["psrr_100mhz_db"] == pytest.approx(found["psrr_chain_100mhz_db"], abs=0.1)
+    assert 0.002 < found["ratio_spread"] < 0.005
+    assert found["mirror_ratio"] == pytest.approx(1 / 2.15, rel=0.01)
+
+
+def test_dead_bias_stops_the_budget(tmp_path, monkeypatch):
+    # Hold PD high in copies of the decks, so that the bias never runs.
+    header, cells = schematic_files(tmp_path)
+    asleep = tmp_path / "benches"
+    asleep.mkdir()
+    for bench in budget.DECKS:
+        text = (budget.BENCHES / f"{bench}.sp").read_text()
+        assert "\nVpd pd 0 0\n" in text, f"{bench} has no line Vpd pd 0 0"
+        (asleep / f"{bench}.sp").write_text(text.replace("\nVpd pd 0 0\n", "\nVpd pd 0 {vdd}\n"))
+    monkeypatch.setattr(budget, "BENCHES", asleep)
+    readers = {"budget_unit": budget.unit_budget, "budget_noise": budget.noise_budget, "budget_supply": budget.supply_budget}
+    for bench in budget.DECKS:
+        print(f"test: running {bench} with PD held high")
+        text = budget.run_deck(tmp_path, bench, header, cells, 100e-6)
+        assert "operating point not reached" in text
+        with pytest.raises(budget.BudgetError, match=f"{bench} printed no"):
+            readers[bench](text)
