@@ -9,6 +9,9 @@ budget supply paths
 .csparam target={iin}
 
 * one VDDA source for each block
+* VCASP is a gate bias referred to VDDA, so the fold's VDDA rippled alone swings its cascodes
+* by the whole ripple. The budget adds the VCASP injection to the fold's own ripple, and counts
+* only VCASP's departure from VDDA as the VCASP path.
 Vdda_bias vdda_bias 0 dc {vdd} ac 0
 Vdda_fold vdda_fold 0 dc {vdd} ac 0
 Vdda_buffer vdda_buffer 0 dc {vdd} ac 0
