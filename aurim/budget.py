@@ -389,7 +389,11 @@ def run_budget(folder, header, netlist, iin):
     readers = {"budget_unit": unit_budget, "budget_noise": noise_budget, "budget_supply": supply_budget}
     for bench in DECKS:
         print(f"budget: running {bench} at {iin * 1e6:g} uA", file=sys.stderr)
-        found.update(readers[bench](run_deck(folder, bench, header, netlist, iin)))
+        text = run_deck(folder, bench, header, netlist, iin)
+        try:
+            found.update(readers[bench](text))
+        except ValueError as error:
+            raise BudgetError(f"{bench}: {error}") from None
     same_operating_point(found)
     return found
 
