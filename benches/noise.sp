@@ -38,6 +38,13 @@ if abs(error) < 2 & abs(iin - 100u) < 0.5u & vcasn > 0.3
   noise v(vout) Inoise dec 20 1k 1meg
   let total = onoise_total * 1e6
   echo "vout_noise_uvrms = $&total"
+
+  * keep the density for the datasheet's curve
+  set wr_vecnames
+  set wr_singlescale
+  * Step back to the density, since noise plots are numbered among all the others.
+  setplot previous
+  wrdata noise.dat onoise_spectrum
 else
   echo "operating point not reached, so the noise is reported as 1 V"
   echo "vout_noise_uvrms = 1e6"

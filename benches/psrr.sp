@@ -31,6 +31,13 @@ if abs(error) < 2 & abs(iin - 100u) < 0.5u & vcasn > 0.3
   let psrr_100mhz = -gain_100mhz
   echo "psrr_1mhz_db = $&psrr_1mhz"
   echo "psrr_100mhz_db = $&psrr_100mhz"
+
+  * keep the sweep for the datasheet's curve
+  set wr_vecnames
+  set wr_singlescale
+  let vout_db = vdb(vout)
+  let vout_phase_deg = 180 / pi * cph(vout)
+  wrdata psrr.dat vout_db vout_phase_deg
 else
   echo "operating point not reached, so the rejection is reported as 0 dB"
   echo "psrr_1mhz_db = 0"
