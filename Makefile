@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stabili
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners clean
+.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners datasheet clean
 
 all: netlist
 
@@ -93,6 +93,10 @@ corners: venv netlist layout
 	  cat build/corners/$$corner.log; \
 	done
 	python3 -m aurim.corners build/corners doc/corners.rst
+
+# run the datasheet's sims into build/datasheet, then draw its curves and write its tables into doc/datasheet
+datasheet: venv netlist layout
+	python3 -m aurim.datasheet
 
 clean:
 	rm -rf build
