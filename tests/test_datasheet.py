@@ -119,10 +119,10 @@ def test_values_csv_splits_corner_and_note():
 
 def test_table_cell_gives_the_worst_value():
     found = datasheet.values_csv(CASES / "values.csv")
-    margin = {"name": "phase_margin", "min": 45.0}
-    slope = {"name": "slope_error", "min": -1.0, "max": 1.0}
-    assert datasheet.cell(margin, [entry for entry in found if entry[0] == "phase_margin"], "tt_1v80_27") == "66.633 (worst of 3)"
-    assert datasheet.cell(slope, [entry for entry in found if entry[0] == "slope_error"], "ss_1v62_m40") == "-0.10693"
+    margin = {"name": "phase_margin", "min": 45.0, "unit": "deg"}
+    slope = {"name": "slope_error", "min": -1.0, "max": 1.0, "unit": "%"}
+    assert datasheet.cell(margin, [entry for entry in found if entry[0] == "phase_margin"], "tt_1v80_27") == "66.633 deg (worst of 3)"
+    assert datasheet.cell(slope, [entry for entry in found if entry[0] == "slope_error"], "ss_1v62_m40") == "-0.10693 %"
     assert datasheet.cell(slope, [], "ff_1v98_105") == "not measured"
     assert datasheet.worst(slope, [0.3, -0.9, 0.5]) == -0.9
 
@@ -142,6 +142,21 @@ def test_stale_report_names_the_changed_file(tmp_path, monkeypatch):
     Path("report.json").write_text(json.dumps({"inputs": {"deck.sp": digest, "gone.sp": digest, "other.sp": digest}}))
     Path("gone.sp").write_text("changed\n")
     assert datasheet.stale_inputs("report.json") == ["gone.sp", "other.sp"]
+
+
+def test_stale_report_leaves_out_the_gds(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    Path("array.gds").write_bytes(b"drawn at another time")
+    Path("report.json").write_text(json.dumps({"inputs": {"array.gds": hashlib.sha256(b"drawn").hexdigest()}}))
+    assert datasheet.stale_inputs("report.json") == []
+
+
+def test_other_extraction_fails(tmp_path):
+    for name, text in (("signoff", "X0 a b c d nfet w=6\n"), ("run", "X0 a b c d nfet w=7\n")):
+        (tmp_path / name / "netlists").mkdir(parents=True)
+        (tmp_path / name / "netlists" / "aurim_mirror.spice").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="the array changed since the sign-off run; run make signoff again"):
+        datasheet.same_extraction(tmp_path / "signoff", tmp_path / "run")
 
 
 def test_missing_signoff_report_names_make_signoff(tmp_path):
