@@ -42,6 +42,9 @@ NETLISTS = {"extracted": "mirror array extracted", "schematic": "every block sch
 CORNER_COLOURS = {"tt_1v80_27": "black", "ss_1v62_m40": "tab:blue", "ff_1v98_105": "tab:red"}
 
 # signoff sims behind the curves, each into build/datasheet/NAME
+# Give no --corner, so that each row runs at its own corners, the three sign-off corners here.
+# With --corner, signoff would also judge transresistance_typical at ss and ff, where the untrimmed
+# load makes it miss, and would run the mismatch samples at every corner.
 SIMS = {
     "transfer": ["transfer"],
     "psrr": ["psrr"],
