@@ -1,32 +1,35 @@
-buffer dc
+buffer block at its operating point
+.include spice/aurim_bias.spice
+.include spice/aurim_mirror.spice
 .include spice/aurim_buffer.spice
-
-* corner bias current
-.param ibias_ref = {vdd < 1.7 ? 5u : (vdd > 1.9 ? 19u : 10u)}
+.param iin=100u design_figures=1
 
 * supplies and power-down
+* The bias runs from its own source, so that the buffer's supply current is read alone.
 Vsupply vdda 0 {vdd}
 Vsupply_b vdda_b 0 {vdd}
-Vref_supply ref_supply 0 {vdd}
+Vbias_supply vdda_bias 0 {vdd}
 Vpd pd 0 PWL(0 0 4u 0 4.01u {vdd})
-Vpd_b pd_b 0 PWL(0 {vdd} 4u {vdd} 4.01u 0)
 Vin inp 0 0.2
+Vdesign design 0 {design_figures}
 
-* bias sinks, the first one turns off with PD as the bias block does
-Iref_a ref_supply ref_a PWL(0 {ibias_ref} 4u {ibias_ref} 4.01u 0)
-XMref_a ref_a ref_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsink_a ibias_a ref_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iref_b ref_supply ref_b {ibias_ref}
-XMref_b ref_b ref_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsink_b ibias_b ref_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block with the mirror on its TRACK input
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp vdda_bias 0 aurim_bias
+Iin 0 sense {iin}
+Xmirror sense out track vcasn clamp 0 aurim_mirror
+Vout_hold out 0 {vdd/2}
 
 * follower with voltage injection
-Xbuffer_a inp inn_a out_a ibias_a pd pd_b vdda 0 aurim_buffer
+Xbuffer_a inp inn_a out_a ibias pd_buf pd_b vdda 0 aurim_buffer
 Vinj_a inn_a out_a dc 0 ac 1
 XCload_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* twin with current injection
-Xbuffer_b inp inn_b out_b ibias_b 0 vdda_b vdda_b 0 aurim_buffer
+* twin with current injection, on its own bias
+Xbias_b 0 track_b vcasn_b vcasp_b ibias_b pd_buf_b pd_b_b clamp_b vdda_bias 0 aurim_bias
+Iin_b 0 sense_b {iin}
+Xmirror_b sense_b out_b_mirror track_b vcasn_b clamp_b 0 aurim_mirror
+Vout_hold_b out_b_mirror 0 {vdd/2}
+Xbuffer_b inp inn_b out_b ibias_b pd_buf_b pd_b_b vdda_b 0 aurim_buffer
 Vinj_b inn_b out_b dc 0 ac 0
 Iinj_b 0 inn_b dc 0 ac 1
 XCload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -34,10 +37,52 @@ XCload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .option method=gear
 
 .control
+* bias seen by the buffer
+op
+echo "sense_v = $&v(sense)"
+echo "vcasn_v = $&v(vcasn)"
+echo "ibias_v = $&v(ibias)"
+echo "twin_ibias_v = $&v(ibias_b)"
+
+* offset and loop gain a quarter below and above LOAD's nominal level
+* The model reads the systematic offset and the DC loop gain from these two levels.
+let level = @iin[dc] * 2000 * 0.75
+set low_level = "$&level"
+let level = @iin[dc] * 2000 * 1.25
+set high_level = "$&level"
+alter vin dc = $low_level
+op
+let offset = (v(out_a) - v(inp)) * 1e3
+echo "inp_low_v = $&v(inp)"
+echo "offset_low_mv = $&offset"
+ac lin 1 1 1
+let tv = -v(out_a)/v(inn_a)
+let ti = i(vinj_b)/(1 - i(vinj_b))
+let loop_gain = db((tv*ti - 1)/(tv + ti + 2))
+echo "loop_gain_low_db = $&loop_gain"
+
+alter vin dc = $high_level
+op
+let offset = (v(out_a) - v(inp)) * 1e3
+echo "inp_high_v = $&v(inp)"
+echo "offset_high_mv = $&offset"
+ac lin 1 1 1
+let tv = -v(out_a)/v(inn_a)
+let ti = i(vinj_b)/(1 - i(vinj_b))
+let loop_gain = db((tv*ti - 1)/(tv + ti + 2))
+echo "loop_gain_high_db = $&loop_gain"
+
+* design figures, which the model does not read
+if @vdesign[dc] < 0.5
+  quit
+end
+
 set levels = ( 8.6m 20m 36m 200m 460m )
 set tags = ( _8p6mv _20mv _36mv _200mv _460mv )
 
 * errors, loop gain and headroom at each level
+* Keep the counter in the constant plot, where it outlives each analysis.
+setplot const
 let k = 1
 while k <= 5
   set level = $levels[$&k]
@@ -76,7 +121,7 @@ while k <= 5
   let k = k + 1
 end
 
-* idle current at zero input, then power-down with the bias sink off
+* idle current at zero input, then power-down through the bias block
 alter vin dc = 0
 save i(vsupply) @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload2.msky130_fd_pr__pfet_01v8[id] v(out_a)
 tran 10n 8u

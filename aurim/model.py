@@ -1,0 +1,437 @@
+"""AURIM DC model"""
+
+import argparse
+import concurrent.futures
+import importlib.util
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from aurim.measure import _number
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MIRROR_RATIO = 2.15
+BLOCKS = {
+    "mirror": "benches/blocks/mirror_dc.sp",
+    "fold": "benches/blocks/fold_dc.sp",
+    "buffer": "benches/blocks/buffer_dc.sp",
+    "chain": "benches/model_chain.sp",
+}
+FIGURES = {
+    "mirror": ["sense_v", "vcasn_v", "x_v", "ratio", "ratio_at_sense", "held_vcasn_v",
+               "out_conductance_per_v", "out_conductance_mid_per_v"],
+    "fold": ["sense_v", "vcasn_v", "x_v", "forced_x_v", "vcasp_v", "pa_v", "pb_v", "load_v", "load_ohm",
+             "load_low_v", "gain_error_load_low_pct", "load_high_v", "gain_error_load_high_pct"],
+    "buffer": ["sense_v", "vcasn_v", "ibias_v", "twin_ibias_v", "inp_low_v", "offset_low_mv",
+               "loop_gain_low_db", "inp_high_v", "offset_high_mv", "loop_gain_high_db"],
+    "chain": ["iin_a", "sense_v", "vcasn_v", "x_v", "ibias_v", "load_v", "vout_v", "load_ohm",
+              "mirror_error_pct", "fold_error_pct", "buffer_error_pct", "chain_error_pct"],
+}
+
+# Each block bench node against the whole chain: (block, its figure, the chain's figure)
+JOINS = [
+    ("mirror", "sense_v", "sense_v"), ("mirror", "vcasn_v", "vcasn_v"), ("mirror", "x_v", "x_v"),
+    ("mirror", "held_vcasn_v", "vcasn_v"),
+    ("fold", "sense_v", "sense_v"), ("fold", "vcasn_v", "vcasn_v"), ("fold", "x_v", "x_v"),
+    ("fold", "forced_x_v", "x_v"),
+    ("buffer", "sense_v", "sense_v"), ("buffer", "vcasn_v", "vcasn_v"), ("buffer", "ibias_v", "ibias_v"),
+    ("buffer", "twin_ibias_v", "ibias_v"),
+]
+JOIN_TOLERANCE_V = 3e-3
+JOIN_TOLERANCE_REL = 0.02
+
+SLOPE_STEP = 0.05
+LOW_CURRENTS = (5e-6, 10e-6)
+SWEEP_CURRENTS = [5e-6] + [step * 10e-6 for step in range(1, 21)]
+LIMITS = {"iin": (5e-6, 200e-6), "vdd": (1.62, 1.98), "temp": (-40.0, 105.0)}
+PROCESSES = {
+    "tt": ("signoff/aurim.toml", "tt_1v80_27"),
+    "ss": ("signoff/aurim.toml", "ss_1v62_m40"),
+    "ff": ("signoff/aurim.toml", "ff_1v98_105"),
+    "sf": ("signoff/crossings/aurim_crossings.toml", "sf_1v62_m40"),
+    "fs": ("signoff/crossings/aurim_crossings.toml", "fs_1v62_105"),
+}
+FINISHED = "model: finished"
+
+
+class ModelError(Exception):
+    """A block bench that did not run or did not print what the model reads."""
+
+
+# Mirror term
+
+# ratio(V_X) = ratio(V_SENSE) * (1 + g_out/I_out * (V_X - V_SENSE)),
+# error = 2.15 * ratio(V_X) - 1, with g_out/I_out taken halfway between the two drain voltages
+def mirror_error(ratio_at_sense, conductance_per_v, x_v, sense_v):
+    ratio = _number("ratio_at_sense", ratio_at_sense) * (
+        1.0 + _number("conductance_per_v", conductance_per_v) * (_number("x_v", x_v) - _number("sense_v", sense_v)))
+    return MIRROR_RATIO * ratio - 1.0
+
+
+# Fold term
+
+# error(V_LOAD) = error(V1) + (error(V2) - error(V1)) * (V_LOAD - V1) / (V2 - V1),
+# the output side's conductance seen as a straight line in LOAD between two forced levels
+def fold_error(load_v, low_v, error_low, high_v, error_high):
+    return _between(load_v, low_v, error_low, high_v, error_high)
+
+
+def _between(x, x1, y1, x2, y2):
+    x, x1, y1, x2, y2 = (_number(name, value) for name, value in
+                         (("level", x), ("low level", x1), ("low value", y1), ("high level", x2), ("high value", y2)))
+    if x1 == x2:
+        raise ValueError(f"the two levels are both {x1}, so no line runs through them")
+    return y1 + (y2 - y1) * (x - x1) / (x2 - x1)
+
+
+# Buffer term
+
+# VOUT = A / (1 + A) * (INP + V_OS), so VOUT / INP - 1 = (A V_OS - INP) / ((1 + A) INP)
+def buffer_error(inp_v, loop_gain, offset_v):
+    inp_v, loop_gain, offset_v = _number("inp_v", inp_v), _number("loop_gain", loop_gain), _number("offset_v", offset_v)
+    if inp_v <= 0 or loop_gain <= 0:
+        raise ValueError(f"the buffer term needs a positive INP and loop gain, got {inp_v} V and {loop_gain}")
+    return (loop_gain * offset_v - inp_v) / ((1.0 + loop_gain) * inp_v)
+
+
+# V_OS = ((VOUT - INP) (1 + A) + INP) / A, the same relation solved for the offset
+def input_offset(inp_v, output_minus_input_v, loop_gain):
+    inp_v, difference, loop_gain = (_number("inp_v", inp_v), _number("output_minus_input_v", output_minus_input_v),
+                                    _number("loop_gain", loop_gain))
+    if loop_gain <= 0:
+        raise ValueError(f"loop gain must be positive, got {loop_gain}")
+    return (difference * (1.0 + loop_gain) + inp_v) / loop_gain
+
+
+def decibels_to_gain(decibels):
+    return 10.0 ** (_number("loop gain in dB", decibels) / 20.0)
+
+
+# Whole chain
+
+# VOUT = IIN * R_load / 2.15 * (1 + mirror) (1 + fold) (1 + buffer)
+def output_voltage(iin, load_ohm, mirror, fold, buffer):
+    iin, load_ohm = _number("iin", iin), _number("load_ohm", load_ohm)
+    return iin * load_ohm / MIRROR_RATIO * (1.0 + _number("mirror", mirror)) * (1.0 + _number("fold", fold)) * (
+        1.0 + _number("buffer", buffer))
+
+
+# slope error = (VOUT2 - VOUT1) / (IIN2 - IIN1) / (R_load / 2.15) - 1
+def slope_error(iin_low, vout_low, iin_high, vout_high, load_ohm):
+    iin_low, iin_high = _number("iin_low", iin_low), _number("iin_high", iin_high)
+    if iin_low == iin_high:
+        raise ValueError("the two currents of a slope are equal")
+    slope = (_number("vout_high", vout_high) - _number("vout_low", vout_low)) / (iin_high - iin_low)
+    return slope / (_number("load_ohm", load_ohm) / MIRROR_RATIO) - 1.0
+
+
+def terms(blocks, iin):
+    """The model's terms and VOUT at one current, from the block benches run there."""
+    mirror, fold, buffer = blocks["mirror"], blocks["fold"], blocks["buffer"]
+    mirror_term = mirror_error(mirror["ratio_at_sense"], mirror["out_conductance_mid_per_v"],
+                               mirror["x_v"], mirror["sense_v"])
+    load_ohm = fold["load_ohm"]
+
+    # take LOAD from the model itself, before the fold and buffer terms
+    load_v = iin * load_ohm / MIRROR_RATIO * (1.0 + mirror_term)
+    fold_term = fold_error(load_v, fold["load_low_v"], fold["gain_error_load_low_pct"] / 100.0,
+                           fold["load_high_v"], fold["gain_error_load_high_pct"] / 100.0)
+    load_v *= 1.0 + fold_term
+
+    # read the buffer's offset and gain at its two levels, then at LOAD
+    gains, offsets = {}, {}
+    for side in ("low", "high"):
+        gains[side] = decibels_to_gain(buffer[f"loop_gain_{side}_db"])
+        offsets[side] = input_offset(buffer[f"inp_{side}_v"], buffer[f"offset_{side}_mv"] / 1000.0, gains[side])
+    gain = _between(load_v, buffer["inp_low_v"], gains["low"], buffer["inp_high_v"], gains["high"])
+    offset = _between(load_v, buffer["inp_low_v"], offsets["low"], buffer["inp_high_v"], offsets["high"])
+    buffer_term = buffer_error(load_v, gain, offset)
+
+    return {"mirror": mirror_term, "fold": fold_term, "buffer": buffer_term, "load_ohm": load_ohm,
+            "load_v": load_v, "loop_gain": gain, "offset_v": offset,
+            "vout": output_voltage(iin, load_ohm, mirror_term, fold_term, buffer_term)}
+
+
+# Block bench runs
+
+def deck_text(source, header, netlist, iin):
+    """A block bench as a deck for this run: the run's header and cells, and the current iin."""
+    lines = pathlib.Path(source).read_text().splitlines()
+    if not lines:
+        raise ModelError(f"{source} is empty")
+    body = []
+    found = 0
+    for line in lines[1:]:
+        if re.match(r"(?i)\s*\.include\s+spice/", line):
+            continue
+        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if include and not os.path.isabs(include[1]):
+            line = f".include {ROOT / include[1]}"
+        if re.match(r"(?i)\s*\.param\b", line) and re.search(r"(?i)\biin\s*=", line):
+            line = re.sub(r"(?i)\biin\s*=\s*\S+", f"iin={iin:.9g}", line)
+            found += 1
+        line = re.sub(r"(?i)\bdesign_figures\s*=\s*\S+", "design_figures=0", line)
+        body.append(line)
+    if found != 1:
+        raise ModelError(f"{source} has {found} .param lines with iin, not 1")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def parse_figures(text, names, where):
+    """The figures named in names from ngspice's 'name = value' lines; any missing or garbled one stops."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
+        found.setdefault(name, value)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise ModelError(f"{where} printed no '{name} = number' line")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise ModelError(f"{where} printed {name} = {found[name]!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{where} printed {name} = {found[name]}, which is not finite")
+        figures[name] = value
+    return figures
+
+
+def run_deck(folder, header, netlist, block, iin):
+    name = f"{block}_{iin * 1e6:.6g}ua".replace(".", "p")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(ROOT / BLOCKS[block], header, netlist, iin))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise ModelError(f"ngspice failed on {deck}; see {folder / (name + '.log')}")
+    return parse_figures(result.stdout, FIGURES[block], f"{BLOCKS[block]} at {iin * 1e6:.6g} uA")
+
+
+def run_blocks(folder, header, netlist, currents, chain=True):
+    """Every block bench, and the chain when asked, at every current; two ngspice runs at a time."""
+    blocks = list(BLOCKS) if chain else [name for name in BLOCKS if name != "chain"]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for iin in currents:
+            for block in blocks:
+                jobs[(block, iin)] = pool.submit(run_deck, folder, header, netlist, block, iin)
+        results = {}
+        for key, job in jobs.items():
+            results[key] = job.result()
+    by_current = {iin: {block: results[(block, iin)] for block in blocks} for iin in currents}
+    if chain:
+        for iin, runs in by_current.items():
+            check_joins(runs, iin)
+    return by_current
+
+
+def check_joins(runs, iin):
+    """Each block bench's VCASN, X, SENSE and IBIAS against the whole chain at the same current."""
+    for block, name, chain_name in JOINS:
+        value, reference = runs[block][name], runs["chain"][chain_name]
+        difference = abs(value - reference)
+        if difference > JOIN_TOLERANCE_V or difference > JOIN_TOLERANCE_REL * abs(reference):
+            raise ModelError(
+                f"{BLOCKS[block]} at {iin * 1e6:.6g} uA has {name} = {value:.6g} V where the whole chain has "
+                f"{reference:.6g} V, {difference * 1e3:.3g} mV apart, so the block bench is not at the circuit's "
+                f"operating point")
+
+
+# Figures
+
+def percent(value):
+    return f"{100.0 * value:.6g}"
+
+
+def point_figures(runs, iin):
+    """Model and transistors at iin, with the slope from iin times 0.95 and 1.05."""
+    low, high = iin * (1 - SLOPE_STEP), iin * (1 + SLOPE_STEP)
+    model = {current: terms(runs[current], current) for current in (low, iin, high)}
+    load_ohm = model[iin]["load_ohm"]
+    model_slope = slope_error(low, model[low]["vout"], high, model[high]["vout"], load_ohm)
+
+    chain = {current: runs[current]["chain"] for current in (low, iin, high)}
+    transistor_slope = slope_error(chain[low]["iin_a"], chain[low]["vout_v"], chain[high]["iin_a"],
+                                   chain[high]["vout_v"], chain[iin]["load_ohm"])
+    middle, reference = model[iin], chain[iin]
+    return {
+        "slope_diff_pct": percent(model_slope - transistor_slope),
+        "model_slope_error_pct": percent(model_slope),
+        "transistor_slope_error_pct": percent(transistor_slope),
+        "mirror_term_diff_pct": percent(middle["mirror"] - reference["mirror_error_pct"] / 100.0),
+        "fold_term_diff_pct": percent(middle["fold"] - reference["fold_error_pct"] / 100.0),
+        "buffer_term_diff_pct": percent(middle["buffer"] - reference["buffer_error_pct"] / 100.0),
+        "model_mirror_term_pct": percent(middle["mirror"]),
+        "model_fold_term_pct": percent(middle["fold"]),
+        "model_buffer_term_pct": percent(middle["buffer"]),
+        "model_vout_v": f"{middle['vout']:.6g}",
+        "transistor_vout_v": f"{reference['vout_v']:.6g}",
+        "model_buffer_offset_mv": f"{middle['offset_v'] * 1e3:.4g}",
+        "model_loop_gain_db": f"{20 * math.log10(middle['loop_gain']):.4g}",
+    }
+
+
+def low_current_figures(runs):
+    figures, worst = {}, 0.0
+    for iin in LOW_CURRENTS:
+        model = terms(runs[iin], iin)
+        transistor = runs[iin]["chain"]["vout_v"] * iin / runs[iin]["chain"]["iin_a"]
+        difference = model["vout"] / transistor - 1.0
+        figures[f"low_current_diff_{iin * 1e6:.0f}ua_pct"] = percent(difference)
+        figures[f"model_buffer_term_{iin * 1e6:.0f}ua_pct"] = percent(model["buffer"])
+        worst = difference if abs(difference) > abs(worst) else worst
+    figures["low_current_diff_pct"] = percent(worst)
+    return figures
+
+
+def budget_figures(folder, header, netlist, iin):
+    """Noise, rejection and ratio spread from aurim.budget, or None when the module is missing."""
+    if importlib.util.find_spec("aurim.budget") is None:
+        return None
+    from aurim import budget
+
+    result = budget.run_budget(folder, header, netlist, iin)
+    figures = {}
+    for name, key in (("model_noise_uvrms", "noise_uvrms"), ("model_psrr_1mhz_db", "psrr_1mhz_db"),
+                      ("model_psrr_100mhz_db", "psrr_100mhz_db"), ("model_ratio_spread", "ratio_spread")):
+        if key not in result:
+            raise ModelError(f"aurim.budget.run_budget returned no {key}")
+        figures[name] = f"{_number(key, result[key]):.6g}"
+    return figures
+
+
+def linearity_rows(runs):
+    rows = []
+    for iin in SWEEP_CURRENTS:
+        model = terms(runs[iin], iin)
+        chain = runs[iin]["chain"]
+        transistor_error = chain["vout_v"] / (chain["iin_a"] * chain["load_ohm"] / MIRROR_RATIO) - 1.0
+        model_error = model["vout"] / (iin * model["load_ohm"] / MIRROR_RATIO) - 1.0
+        rows.append((iin * 1e6, chain["vout_v"], model["vout"], 100 * transistor_error, 100 * model_error,
+                     100 * (model_error - transistor_error)))
+    return rows
+
+
+def write_linearity(path, rows):
+    lines = ["iin_ua,transistor_vout_v,model_vout_v,transistor_error_pct,model_error_pct,diff_pct"]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in rows]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Command bench
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; run this through the sign-off tool's model bench")
+    return value
+
+
+def bench():
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+
+    # copy the header without its iin, which each deck sets for itself
+    header = folder / "model_header.spice"
+    text = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    header.write_text(re.sub(r"(?im)^\.param\s+iin\s*=.*$", "", text))
+
+    sweep = os.environ.get("AURIM_LINEARITY_CSV")
+    if sweep:
+        print(f"model: running the block benches and the chain at {len(SWEEP_CURRENTS)} currents", flush=True)
+        rows = linearity_rows(run_blocks(folder, header, netlist, SWEEP_CURRENTS))
+        write_linearity(pathlib.Path(sweep), rows)
+        worst = max(rows, key=lambda row: abs(row[5]))
+        print(f"model: wrote {sweep}")
+        print(f"linearity_worst_diff_pct = {worst[5]:.6g}")
+        print(f"linearity_worst_iin_ua = {worst[0]:.6g}")
+        print(FINISHED)
+        return
+
+    point = float(os.environ["SIGNOFF_IIN"]) if os.environ.get("SIGNOFF_IIN") else 100e-6
+    currents = [point * (1 - SLOPE_STEP), point, point * (1 + SLOPE_STEP)]
+    if not os.environ.get("SIGNOFF_IIN"):
+        currents += list(LOW_CURRENTS)
+    print(f"model: running the block benches and the chain at {', '.join(f'{c * 1e6:.6g}' for c in currents)} uA",
+          flush=True)
+    runs = run_blocks(folder, header, netlist, currents)
+    print("model: every block bench's SENSE, VCASN, X and IBIAS agree with the whole chain within 3 mV")
+
+    figures = point_figures(runs, point)
+    if not os.environ.get("SIGNOFF_IIN"):
+        figures.update(low_current_figures(runs))
+    budget = budget_figures(folder, header, netlist, point)
+    if budget is None:
+        print("model: aurim.budget is not in this checkout, so no noise, rejection or ratio spread is printed")
+    else:
+        figures.update(budget)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(FINISHED)
+
+
+# Command line
+
+def check_input(arguments):
+    """Refuse a point outside the specification before anything runs."""
+    for name, unit, scale in (("iin", "A", 1.0), ("vdd", "V", 1.0), ("temp", "C", 1.0)):
+        value = getattr(arguments, name)
+        low, high = LIMITS[name]
+        if not math.isfinite(value) or not low <= value <= high:
+            raise ModelError(f"--{name} {value:g} {unit} is outside the specification's {low:g} to {high:g} {unit}")
+    if arguments.process not in PROCESSES:
+        raise ModelError(f"--process {arguments.process} is unknown; use one of {', '.join(PROCESSES)}")
+
+
+def command_line(arguments):
+    check_input(arguments)
+    config, corner = PROCESSES[arguments.process]
+    out = ROOT / "build" / "model"
+    command = ["signoff", "sim", config, "model", "--corner", corner, "--at", f"vdd={arguments.vdd:g}",
+               "--at", f"temp={arguments.temp:g}", "--at", f"vdd_domain={arguments.vdd:g}",
+               "--at", f"iin={arguments.iin:g}", "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    # read the command's own log, since signoff judges the rows at this point too
+    logs = sorted((out / "spec" / "model").glob(f"{corner}*/command.log"))
+    text = logs[-1].read_text() if len(logs) == 1 else ""
+    if FINISHED not in text:
+        raise ModelError("the model bench did not finish:\n" + result.stdout + result.stderr)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+    print(f"AURIM model at {arguments.iin * 1e6:g} uA, VDDA {arguments.vdd:g} V, {arguments.temp:g} C, "
+          f"process {arguments.process} (res and cap of {corner})")
+    print(f"slope error (model): {float(figures['model_slope_error_pct']):.4f} %")
+    if "model_noise_uvrms" in figures:
+        print(f"output noise, 1 kHz to 1 MHz (model): {float(figures['model_noise_uvrms']):.2f} uV")
+        print(f"supply rejection at 1 MHz (model): {float(figures['model_psrr_1mhz_db']):.2f} dB")
+    else:
+        print("output noise (model): not computed, aurim.budget is not in this checkout")
+        print("supply rejection (model): not computed, aurim.budget is not in this checkout")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python -m aurim.model", description="AURIM DC model")
+    parser.add_argument("--bench", action="store_true", help="run as the sign-off's model bench")
+    parser.add_argument("--iin", type=float, help="input current in A")
+    parser.add_argument("--vdd", type=float, default=1.8, help="VDDA in V")
+    parser.add_argument("--temp", type=float, default=27.0, help="temperature in C")
+    parser.add_argument("--process", default="tt", help="tt, ss, ff, sf or fs")
+    arguments = parser.parse_args(argv)
+    if arguments.bench:
+        bench()
+    elif arguments.iin is None:
+        raise ModelError("give --iin in A, for example --iin 1e-4")
+    else:
+        command_line(arguments)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ModelError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"model: {error}")
