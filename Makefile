@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stabili
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners clean
+.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners linearity clean
 
 all: netlist
 
@@ -93,6 +93,17 @@ corners: venv netlist layout
 	  cat build/corners/$$corner.log; \
 	done
 	python3 -m aurim.corners build/corners doc/corners.rst
+
+# sweep the model against the transistors from 5 to 200 uA at each corner, outside CI
+# Each corner's model bench writes build/linearity/CORNER.csv and judges the model's rows as well.
+linearity: venv netlist layout
+	@mkdir -p build/linearity
+	rm -f build/linearity/*.csv
+	@set -e; for corner in $(SIGNOFF_CORNERS); do \
+	  echo "make linearity: $$corner"; \
+	  AURIM_LINEARITY_CSV=$(CURDIR)/build/linearity/$$corner.csv $(SIM) model --corner $$corner --out build/linearity/run_$$corner; \
+	done
+	python3 -m aurim.model --linearity-summary build/linearity
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ JOIN_TOLERANCE_REL = 0.02
 
 SLOPE_STEP = 0.05
 LOW_CURRENTS = (5e-6, 10e-6)
-SWEEP_CURRENTS = [5e-6] + [step * 10e-6 for step in range(1, 21)]
+SWEEP_CURRENTS = [5e-6] + [round(step * 10e-6, 12) for step in range(1, 21)]
 LIMITS = {"iin": (5e-6, 200e-6), "vdd": (1.62, 1.98), "temp": (-40.0, 105.0)}
 PROCESSES = {
     "tt": ("signoff/aurim.toml", "tt_1v80_27"),
@@ -341,22 +341,14 @@ def bench():
     text = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
     header.write_text(re.sub(r"(?im)^\.param\s+iin\s*=.*$", "", text))
 
-    sweep = os.environ.get("AURIM_LINEARITY_CSV")
-    if sweep:
-        print(f"model: running the block benches and the chain at {len(SWEEP_CURRENTS)} currents", flush=True)
-        rows = linearity_rows(run_blocks(folder, header, netlist, SWEEP_CURRENTS))
-        write_linearity(pathlib.Path(sweep), rows)
-        worst = max(rows, key=lambda row: abs(row[5]))
-        print(f"model: wrote {sweep}")
-        print(f"linearity_worst_diff_pct = {worst[5]:.6g}")
-        print(f"linearity_worst_iin_ua = {worst[0]:.6g}")
-        print(FINISHED)
-        return
-
+    # the slope's three points, the low end, and the whole sweep when asked
     point = float(os.environ["SIGNOFF_IIN"]) if os.environ.get("SIGNOFF_IIN") else 100e-6
     currents = [point * (1 - SLOPE_STEP), point, point * (1 + SLOPE_STEP)]
     if not os.environ.get("SIGNOFF_IIN"):
         currents += list(LOW_CURRENTS)
+    sweep = os.environ.get("AURIM_LINEARITY_CSV")
+    if sweep:
+        currents = sorted(set(currents) | set(SWEEP_CURRENTS))
     print(f"model: running the block benches and the chain at {', '.join(f'{c * 1e6:.6g}' for c in currents)} uA",
           flush=True)
     runs = run_blocks(folder, header, netlist, currents)
@@ -365,6 +357,13 @@ def bench():
     figures = point_figures(runs, point)
     if not os.environ.get("SIGNOFF_IIN"):
         figures.update(low_current_figures(runs))
+    if sweep:
+        rows = linearity_rows(runs)
+        write_linearity(pathlib.Path(sweep), rows)
+        worst = max(rows, key=lambda row: abs(row[5]))
+        print(f"model: wrote {sweep}")
+        figures["linearity_worst_diff_pct"] = f"{worst[5]:.6g}"
+        figures["linearity_worst_iin_ua"] = f"{worst[0]:.6g}"
     budget = budget_figures(folder, header, netlist, point)
     if budget is None:
         print("model: aurim.budget is not in this checkout, so no noise, rejection or ratio spread is printed")
@@ -414,6 +413,24 @@ def command_line(arguments):
         print("supply rejection (model): not computed, aurim.budget is not in this checkout")
 
 
+def linearity_summary(folder):
+    """Worst disagreement between model and transistors in each corner's sweep."""
+    paths = sorted(pathlib.Path(folder).glob("*.csv"))
+    if not paths:
+        raise ModelError(f"no sweep in {folder}; run make linearity")
+    for path in paths:
+        lines = path.read_text().splitlines()
+        if not lines or lines[0] != "iin_ua,transistor_vout_v,model_vout_v,transistor_error_pct,model_error_pct,diff_pct":
+            raise ModelError(f"{path} does not start with the sweep's header line")
+        rows = [[float(value) for value in line.split(",")] for line in lines[1:]]
+        if len(rows) != len(SWEEP_CURRENTS):
+            raise ModelError(f"{path} has {len(rows)} currents, not {len(SWEEP_CURRENTS)}")
+        worst = max(rows, key=lambda row: abs(row[5]))
+        error = max(rows, key=lambda row: abs(row[3]))
+        print(f"{path.stem}: worst model - transistor {worst[5]:+.4f} % at {worst[0]:g} uA; "
+              f"transistor error {error[3]:+.4f} % at {error[0]:g} uA is the largest")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m aurim.model", description="AURIM DC model")
     parser.add_argument("--bench", action="store_true", help="run as the sign-off's model bench")
@@ -421,9 +438,12 @@ def main(argv):
     parser.add_argument("--vdd", type=float, default=1.8, help="VDDA in V")
     parser.add_argument("--temp", type=float, default=27.0, help="temperature in C")
     parser.add_argument("--process", default="tt", help="tt, ss, ff, sf or fs")
+    parser.add_argument("--linearity-summary", metavar="FOLDER", help="print the worst figures of each sweep")
     arguments = parser.parse_args(argv)
     if arguments.bench:
         bench()
+    elif arguments.linearity_summary:
+        linearity_summary(arguments.linearity_summary)
     elif arguments.iin is None:
         raise ModelError("give --iin in A, for example --iin 1e-4")
     else:
