@@ -3,11 +3,12 @@ fold block at its operating point
 .include spice/aurim_mirror.spice
 .include spice/aurim_fold.spice
 .include spice/aurim_load.spice
-.param iin=100u vforce=0.2 pdon=0
+.param iin=100u vforce=0.2 pdon=0 design_figures=1
 
 * supply and bias
 Vdd vdda 0 dc {vdd} ac 1
 Vpd pd 0 {pdon*vdd}
+Vdesign design 0 {design_figures}
 Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp vdda 0 aurim_bias
 
 * mirror on X, fold into its real load
@@ -64,24 +65,62 @@ echo "load_high_v = $&v(load_forced)"
 echo "gain_error_load_high_pct = $&gain_pct"
 echo "forced_x_v = $&v(x_forced)"
 
-* threshold-mismatch sigma of the gain
-* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 1400 um^2 each.
-let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
-echo "gain_sigma_pct = $&sigma_pct"
+* design figures, which the model does not read
+if @vdesign[dc] < 0.5
+  quit
+end
 
-* headroom at this current
+* gain and its threshold-mismatch sigma at 5, 100 and 200 uA in
+* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 1400 um^2 each.
+set levels = ( 5u 100u 200u )
+set tags = ( low mid full )
+setplot const
+let k = 1
+while k <= 3
+  set level = $levels[$&k]
+  set tag = $tags[$&k]
+  alterparam iin = $level
+  reset
+  op
+  let gain_pct = (i(vm) / -i(vx) - 1) * 100
+  let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
+  echo "gain_error_{$tag}_pct = $&gain_pct"
+  echo "gain_sigma_{$tag}_pct = $&sigma_pct"
+  let k = k + 1
+end
+
+* headroom at full scale, 200 uA in and 93 uA at X
+let vx_v = v(x)
 let main_diode_mv = (v(vdda) - v(xfold.pa) - abs(@m.xfold.xmd1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let main_output_mv = (v(vdda) - v(xfold.pb) - abs(@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let cascode_diode_mv = (v(xfold.pa) - v(x) - abs(@m.xfold.xcd.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 let cascode_output_mv = (v(xfold.pb) - v(load) - abs(@m.xfold.xco.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+echo "vx_93u_v = $&vx_v"
 echo "main_diode_margin_mv = $&main_diode_mv"
 echo "main_output_margin_mv = $&main_output_mv"
 echo "cascode_diode_margin_mv = $&cascode_diode_mv"
 echo "cascode_output_margin_mv = $&cascode_output_mv"
 
-* supply rejection from VDDA to LOAD at 1 MHz
+* gain with LOAD held at both ends of its range
+foreach held 10 460
+  alterparam vforce = {$held*1e-3}
+  alterparam iin = 5u
+  reset
+  op
+  let gain_pct = (i(vforce) / -i(vx_forced) - 1) * 100
+  echo "gain_error_low_at_{$held}mv_pct = $&gain_pct"
+  alterparam iin = 200u
+  reset
+  op
+  let gain_pct = (i(vforce) / -i(vx_forced) - 1) * 100
+  echo "gain_error_full_at_{$held}mv_pct = $&gain_pct"
+end
+
+* supply rejection from VDDA to LOAD at 1 MHz, 100 uA in
 * Check the bias first. A dead bias leaves VCASP at VDDA, an empty fold and a
 * rejection that looks excellent, so print 0 dB in that case.
+alterparam iin = 100u
+reset
 op
 let headroom = v(vdda) - v(vcasp)
 set alive = $&headroom
@@ -93,5 +132,13 @@ if $alive < 0.8
 end
 echo "fold_supply_1mhz_db = $&load_db"
 echo "vcasp_error_1mhz_db = $&vcasp_db"
+
+* take the power-down LOAD current from a transient with no input
+alterparam iin = 0
+alterparam pdon = 1
+reset
+tran 10n 2u
+let load_na = i(vm)*1e9
+meas tran load_powerdown_na avg load_na from=1.5u to=2u
 .endc
 .end
