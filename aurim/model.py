@@ -294,7 +294,11 @@ def budget_figures(folder, header, netlist, iin):
         return None
     from aurim import budget
 
-    result = budget.run_budget(folder, header, netlist, iin)
+    # Turn any failure of the budget into the model's own, so that the bench stops with its message.
+    try:
+        result = budget.run_budget(folder, header, netlist, iin)
+    except Exception as error:
+        raise ModelError(f"aurim.budget.run_budget failed at {iin * 1e6:g} uA: {error}") from error
     figures = {}
     for name, key in (("model_noise_uvrms", "noise_uvrms"), ("model_psrr_1mhz_db", "psrr_1mhz_db"),
                       ("model_psrr_100mhz_db", "psrr_100mhz_db"), ("model_ratio_spread", "ratio_spread")):
@@ -332,6 +336,15 @@ def environment(name):
     return value
 
 
+def spice_current(text):
+    """A current as signoff passes it, in A or with a SPICE suffix such as 100u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?a?", text.strip().lower())
+    if not match:
+        raise ModelError(f"SIGNOFF_IIN = {text!r} is not a current")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
 def bench():
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
@@ -342,7 +355,7 @@ def bench():
     header.write_text(re.sub(r"(?im)^\.param\s+iin\s*=.*$", "", text))
 
     # the slope's three points, the low end, and the whole sweep when asked
-    point = float(os.environ["SIGNOFF_IIN"]) if os.environ.get("SIGNOFF_IIN") else 100e-6
+    point = spice_current(os.environ["SIGNOFF_IIN"]) if os.environ.get("SIGNOFF_IIN") else 100e-6
     currents = [point * (1 - SLOPE_STEP), point, point * (1 + SLOPE_STEP)]
     if not os.environ.get("SIGNOFF_IIN"):
         currents += list(LOW_CURRENTS)

@@ -199,6 +199,14 @@ def test_check_joins():
         model.check_joins(runs, 100e-6)
 
 
+def test_spice_current():
+    assert model.spice_current("1e-4") == pytest.approx(1e-4, rel=1e-12)
+    assert model.spice_current("100u") == pytest.approx(1e-4, rel=1e-12)
+    assert model.spice_current("5uA") == pytest.approx(5e-6, rel=1e-12)
+    with pytest.raises(model.ModelError, match="is not a current"):
+        model.spice_current("lots")
+
+
 # Command line
 
 @pytest.mark.parametrize(
