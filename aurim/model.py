@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import math
 import os
 import pathlib
@@ -289,23 +288,26 @@ def low_current_figures(runs):
 
 
 def budget_figures(folder, header, netlist, iin):
-    """Noise, rejection and ratio spread from aurim.budget, or None when the module is missing."""
-    if importlib.util.find_spec("aurim.budget") is None:
-        return None
+    """Noise, rejection and ratio spread from the budget, with its noise and rejection against its own whole chain."""
     from aurim import budget
 
-    # Turn any failure of the budget into the model's own, so that the bench stops with its message.
     try:
         result = budget.run_budget(folder, header, netlist, iin)
     except Exception as error:
         raise ModelError(f"aurim.budget.run_budget failed at {iin * 1e6:g} uA: {error}") from error
-    figures = {}
-    for name, key in (("model_noise_uvrms", "noise_uvrms"), ("model_psrr_1mhz_db", "psrr_1mhz_db"),
-                      ("model_psrr_100mhz_db", "psrr_100mhz_db"), ("model_ratio_spread", "ratio_spread")):
+    for key in ("noise_uvrms", "noise_chain_uvrms", "psrr_1mhz_db", "psrr_chain_1mhz_db", "psrr_100mhz_db",
+                "ratio_spread"):
         if key not in result:
             raise ModelError(f"aurim.budget.run_budget returned no {key}")
-        figures[name] = f"{_number(key, result[key]):.6g}"
-    return figures
+    value = {key: _number(key, result[key]) for key in result if key.endswith(("_uvrms", "_db", "_spread"))}
+    return {
+        "model_noise_uvrms": f"{value['noise_uvrms']:.6g}",
+        "model_psrr_1mhz_db": f"{value['psrr_1mhz_db']:.6g}",
+        "model_psrr_100mhz_db": f"{value['psrr_100mhz_db']:.6g}",
+        "model_ratio_spread": f"{value['ratio_spread']:.6g}",
+        "noise_diff_pct": f"{100.0 * (value['noise_uvrms'] / value['noise_chain_uvrms'] - 1.0):.6g}",
+        "psrr_diff_db": f"{value['psrr_1mhz_db'] - value['psrr_chain_1mhz_db']:.6g}",
+    }
 
 
 def linearity_rows(runs):
@@ -377,13 +379,18 @@ def bench():
         print(f"model: wrote {sweep}")
         figures["linearity_worst_diff_pct"] = f"{worst[5]:.6g}"
         figures["linearity_worst_iin_ua"] = f"{worst[0]:.6g}"
-    budget = budget_figures(folder, header, netlist, point)
-    if budget is None:
-        print("model: aurim.budget is not in this checkout, so no noise, rejection or ratio spread is printed")
-    else:
-        figures.update(budget)
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value}", flush=True)
+
+    # add the budget last, so that a circuit fault that voids its operating point still leaves the DC figures
+    # The rows on noise_diff_pct and psrr_diff_db then go unmeasured, which fails them.
+    try:
+        budget = budget_figures(folder, header, netlist, point)
+    except ModelError as error:
+        print(f"model: {error}; no noise, rejection or ratio spread is printed")
+    else:
+        for name, value in budget.items():
+            print(f"{name} = {value}")
     print(FINISHED)
 
 
@@ -415,15 +422,13 @@ def command_line(arguments):
     if FINISHED not in text:
         raise ModelError("the model bench did not finish:\n" + result.stdout + result.stderr)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
+    if "model_noise_uvrms" not in figures:
+        raise ModelError(f"the budget printed no noise or rejection; see {logs[-1]}")
     print(f"AURIM model at {arguments.iin * 1e6:g} uA, VDDA {arguments.vdd:g} V, {arguments.temp:g} C, "
           f"process {arguments.process} (res and cap of {corner})")
     print(f"slope error (model): {float(figures['model_slope_error_pct']):.4f} %")
-    if "model_noise_uvrms" in figures:
-        print(f"output noise, 1 kHz to 1 MHz (model): {float(figures['model_noise_uvrms']):.2f} uV")
-        print(f"supply rejection at 1 MHz (model): {float(figures['model_psrr_1mhz_db']):.2f} dB")
-    else:
-        print("output noise (model): not computed, aurim.budget is not in this checkout")
-        print("supply rejection (model): not computed, aurim.budget is not in this checkout")
+    print(f"output noise, 1 kHz to 1 MHz (model): {float(figures['model_noise_uvrms']):.2f} uV")
+    print(f"supply rejection at 1 MHz (model): {float(figures['model_psrr_1mhz_db']):.2f} dB")
 
 
 def linearity_summary(folder):

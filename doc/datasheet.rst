@@ -95,7 +95,51 @@ Curves
 
 The curves are drawn by ``make datasheet`` from signoff runs that it starts itself. doc/datasheet/runs.rst names the run behind each picture, with its date and netlist.
 
-MODEL_AND_CURVES
+Transfer
+~~~~~~~~
+
+.. image:: datasheet/transfer.png
+
+VOUT against IIN at the three corners, and its error against IIN times the load's own simulated value over 2.15. The error rises below about 10 uA, where the buffer's offset and loop gain weigh most, and stays within 0.51 % from 5 to 200 uA.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/psrr.png
+
+Rejection of VDDA ripple at VOUT with 100 uA in. At 1 MHz it is 47.9 dB at ss_1v62_m40, the worst corner. Between 1 and 100 MHz it dips to 21.2 dB near 22 MHz at ss_1v62_m40 (26.0 dB at tt_1v80_27), where the fold no longer copies the feedthrough at X and the VCASP path takes over. Keep VDDA ripple in that band low, or sample away from it.
+
+Output noise
+~~~~~~~~~~~~
+
+.. image:: datasheet/noise.png
+
+Output noise density at 100 uA. Integrated from 1 kHz to 1 MHz it is 50.8, 53.1 and 47.0 uV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105. The buffer gives about half of the noise power, then the mirror and the fold.
+
+Wake
+~~~~
+
+.. image:: datasheet/wake.png
+
+VOUT after PD falls at 5, 100 and 200 uA, as a percentage of its final value. A dot marks the time at which VOUT stays within 1 %.
+
+Mirror matching and gradient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/mismatch.png
+
+The mirror ratio of each of 30 fixed-seed mismatch samples at tt_1v80_27, from the extracted array (sigma/mean 0.408 %).
+
+.. image:: datasheet/gradient.png
+
+The ratio shift under a threshold gradient of 1 mV per unit pitch, for each direction and sign at the three corners.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/linearity.png
+
+The model's VOUT error against the transistors' from 5 to 200 uA at the three corners (make linearity).
 
 Mismatch
 --------

@@ -52,6 +52,24 @@ Buffer offset
    The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV, against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
 
 
+Model
+-----
+
+Mirror term off at ff_1v98_105
+   The mirror term first took OUT's conductance near X, and missed the transistors by 0.048 % at ff_1v98_105, because the conductance grows towards SENSE (0.375 %/V near X, 0.451 %/V halfway). It is now taken halfway between SENSE and X, and the term agrees within 0.008 % (model bench, mirror extracted).
+
+Buffer bench on an ideal bias
+   buffer_dc took IBIAS from an ideal source set by supply, which gave the buffer 0.7 times its real bias at ss_1v62_m40 and an error of 0.533 % at 8.6 mV. With IBIAS from aurim_bias the error reads 0.259 %, so the bench now runs on the real bias, as every block bench that the model reads does.
+
+False supply paths from a split supply
+   Rippling the fold's VDDA alone gave a fold path of -40.5 dB and a bias path of -42.9 dB at 1 MHz (tt_1v80_27), nearly opposite in phase, which added to the true -51.8 dB. VCASP is a gate bias referred to VDDA, so the fold's cascodes saw the whole ripple. The fold's ripple is now taken together with an injection at its VCASP pin, and the VCASP path counts only the part of VCASP's ripple that differs from VDDA's. The injection was first written with the wrong polarity, which negated the VCASP transfer.
+
+Input trim at 5 uA
+   One trim step of the ideal input left 5.27 uA in the budget's decks at 5 uA, because the leak through the sense node moves with SENSE, and the decks refused their operating point. The trim now repeats two or three times.
+
+Ratio spread without degeneration
+   Taking each bottom at a fixed drain gave a spread of 0.353 % against 0.328 % over 300 samples (run outside CI). The cascode degenerates each bottom by G/(G + gds), 0.970 at tt_1v80_27, and with that counted the budget reads 0.343 %.
+
 Mirror array layout
 -------------------
 
@@ -90,3 +108,12 @@ Wake input below its row
 
 Slow wake at 5 uA
    At 5 uA the fold's gate capacitance at X charges from only 2.3 uA. With the first fold (600 um^2 a side) VOUT settled in 4.07 us at ss_1v62_m40, and with the larger mains that cut the fold's mismatch it had not settled by the end of a 6 us run. The wake deck now runs 16 us at 5 uA, and reads 6.33 us at ss_1v62_m40 (wake, mirror extracted). The wake row is stated at 100 uA, where VOUT settles in 0.44 us, so the 5 uA figure is printed for information. A boost current at X during wake, like the one on VCASN, would shorten it.
+
+ngspice control-language traps
+   Several control blocks failed in the same ways. A vector made after one ``op`` is gone after the next, so values that must survive are kept as control variables. ``alter`` before ``reset`` is lost when the circuit is rebuilt, so held levels use ``alterparam``. ``set tag = 1mhz`` reads as the number 0.001, and ``if $side = low`` reads ``low`` as a vector, so names start with a letter and levels are written out. Plots of every kind share one numbering, so the noise density is taken with ``setplot previous`` right after the analysis. When stdout and stderr are merged, gmin-stepping notes cut lines of the per-device noise listing, so the budget parses stdout alone.
+
+signoff sim and the tt-only row
+   ``signoff sim --corner`` judges transresistance_typical at every corner named, where the sign-off holds it at tt_1v80_27 only, and runs sampled rows at every corner named. make pex therefore runs the transfer at tt_1v80_27 only, and make datasheet runs each row at its own corners. ``signoff sim`` also exits with an error when a row's figure is not printed, so the linearity sweep prints every row's figure.
+
+Layout file changes from run to run
+   make layout writes a GDS whose bytes differ on every run, while the extracted netlist does not. make datasheet therefore checks that its runs and the sign-off's used the same extracted mirror, not the same GDS.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of AURIM went through two design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), and one of the plan for the drawn array and the model (findings 13 to 17). A review repair (R1 to R4) is a fault that was found by running the first cut on a clean clone. Case A was added to the first round when the plan was read again.
+The plan of AURIM went through two design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), and one of the plan for the drawn array and the model (findings 13 to 17). A review repair (R1 to R4) is a fault that was found by running the first cut on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
 
 The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic.
 
@@ -103,17 +103,17 @@ Findings and repairs
      - run
      - make pex prints OUT's extracted capacitance: 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. psrr at the three corners (finding 2).
    * - 14
-     - The block benches that the model will read do not sit at the circuit's operating point.
+     - The block benches that the model reads did not sit at the circuit's operating point: mirror_dc held VCASN at 1.0 V, the buffer benches took IBIAS from ideal sources, and fold_dc had no mirror on X.
      - serious
-     - Block benches with their real neighbours, checked against the whole chain.
-     - reading
-     - Not yet run: the model is later work and stands on signoff/pending.
+     - mirror_dc, fold_dc and buffer_dc now take their bias from aurim_bias and their neighbours from the circuit, and the model fails when a block bench's SENSE, VCASN, X or IBIAS differs from the whole chain's by more than 3 mV or 2 %.
+     - run
+     - The model bench at the three corners. With the old ideal bias, buffer_dc's error at 8.6 mV read 0.533 % at ss_1v62_m40, and with the real bias it reads 0.259 %.
    * - 15
-     - model_agreement cannot fail for a wrong model.
+     - model_agreement cannot fail for a wrong model, because the transistors' slope errors are all under 0.3 %.
      - serious
-     - Each term held against its own transistor measurement, and the model against the transistors at 5 and 10 uA.
+     - Own rows hold each term at 100 uA against its own transistor measurement within 0.03 % (mirror_term_diff, fold_term_diff, buffer_term_diff), and the model against the transistors at 5 and 10 uA within 0.1 % (low_current_diff). model_slope_error carries the fold fault into the model.
      - reading
-     - Not yet run: the model is later work and stands on signoff/pending.
+     - The model bench at the three corners. The fold fault moves model_slope_error to -12.5 %, and the planted slip in the model (the buffer term's sign) fails buffer_term_diff at ff_1v98_105 and low_current_diff at every corner.
    * - 16
      - The chain's spread was taken against a load copy that draws its own mismatch.
      - serious
@@ -150,6 +150,36 @@ Findings and repairs
      - The column "Checked by" above.
      - reading
      - None needed.
+   * - M1
+     - The DC model is not independent of the transistors: its block benches run the same subcircuits at the chain's own node voltages, so its agreement shows the split into terms and the equations, not separate physics.
+     - moderate
+     - Each term is held against its own transistor measurement, and the model against the transistors at 5 and 10 uA, where the buffer term is largest.
+     - reading
+     - The model bench. The largest disagreements seen are 0.060 % in slope at ff_1v98_105 and 0.026 % in VOUT at 5 uA at ff_1v98_105 (make linearity).
+   * - M2
+     - The DC model leaves out mismatch, the sense device, leakage and any curvature of the mirror's conductance, the fold's error and the buffer's gain between the levels that it reads.
+     - minor
+     - The mirror's conductance is taken halfway between SENSE and X, which took the mirror term's disagreement at ff_1v98_105 from 0.048 % to 0.008 %. The fold and buffer terms are straight lines between 0.75 and 1.25 times the nominal LOAD.
+     - run
+     - make linearity, from 5 to 200 uA at the three corners.
+   * - M3
+     - The noise and rejection budget runs its block decks on the same front end, so its agreement with noise and psrr (within 0.04 % and 0.03 dB) shows that the bookkeeping of the paths is complete rather than an independent prediction.
+     - minor
+     - Each block's noise is referred to VOUT through the DC gains, and each supply path is taken with its phase. The budget names the dominant path (the fold and X at 1 MHz) and block (the buffer, 47 % of the noise power at tt_1v80_27).
+     - run
+     - The model bench prints model_noise_uvrms and model_psrr_1mhz_db beside the transistor benches' figures.
+   * - M4
+     - The 100 MHz rejection rests on a phase relation: the VCASP path and the fold path are nearly opposite in phase there, and added by amplitude they would give only 21.8 dB at ff_1v98_105. Between the two stated frequencies the rejection dips to 21.2 dB near 22 MHz at ss_1v62_m40.
+     - moderate
+     - None yet. The stretch row holds with 33.6 dB at its worst corner, and the dip is shown in the datasheet's rejection curve.
+     - run
+     - The budget's path figures (path_vcasp_100mhz_db, path_fold_100mhz_db) and make datasheet's rejection sweep.
+   * - M5
+     - The ratio spread from the kit's threshold coefficient (3.356 mV um, with no beta term in the kit) reads 4 to 5 % above 300 mismatch samples and 15 to 18 % below the 30 samples that the row judges, whose own sampling spread is about 13 %.
+     - minor
+     - The spread is compared, never fitted, and counts the cascode's degeneration of each bottom and the half unit as its own term.
+     - run
+     - The model bench's model_ratio_spread (0.343 % at tt_1v80_27) against mirror_mc (0.408 % over 30 samples, 0.328 % over 300, run outside CI).
 
 Mismatch spreads
 ----------------

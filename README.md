@@ -54,13 +54,21 @@ The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run
 | fold ratio sigma/mean (stretch) | 0.4 % or less | 0.314 / 0.314 % | | |
 | load resistor sigma/mean (reported) | none | 0.92 / 0.92 % | | |
 
-The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread (the last row) stays out of them. They miss their targets because of the buffer's offset, which sizing cut from 2.89 to 1.71 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). Those misses, and the model that is still to come, stand on signoff/pending.
+The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread (the last row) stays out of them. They miss their targets because of the buffer's offset, which sizing cut from 2.89 to 1.71 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). Those misses stand on signoff/pending.
 
 ## Mirror array
 
 ![Ratio mirror array](doc/aurim_mirror_layout.png)
 
 The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, the half unit and half dummy in the middle row, and a ring of dummies with the tracking unit at the right end of the middle row. Each unit stack has its own p-tap strip and carries its middle node's net name as a label. The units sit at a pitch of 14.0 um by 8.5 um. The SENSE, VSS and OUT drains land on three met2 tracks above each row, with VSS between SENSE and OUT, and a met3 link joins the OUT tracks next to the centre. `make pex` reports OUT's extracted capacitance as 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. signoff/aurim_mirror.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (131 devices and 6 ports), and the ratio spread on the extracted array (0.408 % against 0.5 %).
+
+## Model
+
+`python -m aurim.model --iin 1e-4 --vdd 1.8 --temp 105` prints the slope error, the output noise and the supply rejection at that point, each marked as coming from the model. `--process` selects tt (the default), ss, ff, sf or fs. The command runs the model's block benches at that point through `signoff sim` (about 20 s) and refuses a point outside the specification's ranges.
+
+The model builds VOUT from IIN times the load's value over 2.15 and three terms: the mirror's systematic error (the output and reference stacks at different drain voltages, through OUT's conductance), the fold's 1:1 error as a line in the LOAD voltage, and the buffer's gain error from its loop gain and offset. The block benches mirror_dc, fold_dc and buffer_dc give every parameter at the same corner and current, with their real neighbours, and the model stops when a block bench's SENSE, VCASN, X or IBIAS differs from the whole chain's. The budget (aurim/budget.py) adds the blocks' noise in power and the supply paths in amplitude and phase, and takes the ratio spread from the kit's threshold mismatch weighted by each unit's gm/I, with the half unit as its own term.
+
+In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % of the transistors' (model_agreement), each term within 0.03 % of its own transistor measurement, the model within 0.1 % of the transistors at 5 and 10 uA, and the budget's noise and rejection against its own whole-chain run.
 
 ## Setup and tests
 
@@ -90,15 +98,18 @@ make test
 | `make extract` | writes the extracted array to build/extracted/aurim_mirror.spice |
 | `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
 | `make corners` | runs the front end at the four crossing corners, outside CI, and writes doc/corners.rst |
+| `make linearity` | sweeps the model against the transistors from 5 to 200 uA at the three corners into build/linearity, outside CI |
+| `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first) |
 | `make test` | runs the unit tests, then `make signoff` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
 `signoff sim` judges every row that a bench feeds at the corner that it runs, including transresistance_typical, which the sign-off holds at tt_1v80_27 only. At ss_1v62_m40 and ff_1v98_105 that row misses by the untrimmed load's spread, so `make bench` ends with an error there after printing every figure.
 
-The model of errors and noise (`python -m aurim.model`) and the datasheet are later work and stand on signoff/pending.
+
 
 ## Documents
 
 - doc/design_review.rst holds the design review of the plan, each case with the run that covers it.
 - doc/design_notes.rst holds the design failures met so far, each with its cause and fix.
 - doc/corners.rst holds the figures of the last `make corners` run at the crossing corners.
+- doc/datasheet.rst is the datasheet for integrating the macro, with its curves and tables in doc/datasheet.
