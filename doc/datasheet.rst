@@ -141,6 +141,46 @@ Model against transistors
 
 The model's VOUT error against the transistors' from 5 to 200 uA at the three corners (make linearity).
 
+Model
+-----
+
+``python -m aurim.model --iin 1e-4 --vdd 1.8 --temp 105`` prints the slope error, output noise and supply rejection at any point of the operating range, each marked as coming from the model. It runs the block benches at that point in about 20 s. The model builds VOUT from the mirror's systematic error, the fold's 1:1 error and the buffer's gain error, each from a block bench with its real neighbours, and the budget adds the blocks' noise in power and the supply paths in amplitude and phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench, mirror extracted)
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_105
+   * - Model slope error at 100 uA
+     - 0.078 %
+     - -0.071 %
+     - 0.259 %
+   * - Model slope against the transistors'
+     - 0.003 %
+     - 0.022 %
+     - 0.060 %
+   * - Model against transistors at 5 and 10 uA, worst
+     - 0.020 %
+     - 0.011 %
+     - 0.026 %
+   * - Output noise, model
+     - 50.84 uV
+     - 53.13 uV
+     - 47.06 uV
+   * - Rejection at 1 MHz, model
+     - 51.80 dB
+     - 47.88 dB
+     - 53.43 dB
+   * - Ratio spread, model
+     - 0.343 %
+     - 0.399 %
+     - 0.293 %
+
+The model's block benches run the same subcircuits as the transistor benches, so the close agreement shows that the model's terms are complete and correctly combined, not an independent prediction. Its ratio spread comes from the kit's threshold mismatch alone and is compared, not fitted, with mirror_mc (0.408 % over 30 samples at tt_1v80_27). ``make linearity`` sweeps the model against the transistors from 5 to 200 uA, and the largest disagreement is 0.026 % at 5 uA at ff_1v98_105.
+
 Mismatch
 --------
 
@@ -154,24 +194,33 @@ Crossing corners
 Planted faults
 --------------
 
-The sign-off applies each planted fault to a copy of the project and checks that the row it names fails.
+The sign-off applies each planted fault to a copy of the project and checks that the row it names fails. The results below come from ``signoff run signoff/aurim.toml`` with the mirror extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 40
 
    * - Fault
      - Caught by
      - Result
    * - One finger of the fold's output main left out
      - slope_error
-     - FAULT_FOLD
+     - -12.28 to -12.44 % at the three corners
+   * - The same fault, seen by the model
+     - model_slope_error
+     - -12.24 to -12.46 % at the three corners
    * - Start-up branch left unconnected
      - bias_startup
-     - FAULT_STARTUP
+     - 6 us, the run length, at every corner and case
    * - A reference unit and the output unit beside it drawn in each other's slots
      - ratio_gradient
-     - FAULT_LAYOUT
+     - 0.28 to 0.31 % at the three corners, while LVS still matches
+   * - The sign of the model's buffer term flipped
+     - buffer_term_diff
+     - 0.069 % at ff_1v98_105 (0.009 to 0.03 % at the other corners, where the term is small)
+   * - The same slip, at the low end
+     - low_current_diff
+     - -0.24 to -0.35 % at the three corners
 
 Layout
 ------

@@ -29,7 +29,7 @@ Instantiate it as `Xaurim IIN VOUT PD VDDA VSS aurim` after `.include spice/auri
 
 ## Results
 
-The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25 (the same figures as a run in the working tree), with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's.
+The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25 (the same figures as a run in the working tree), with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's. The model's rows were run with the mirror extracted only.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -53,6 +53,12 @@ The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run
 | chain error sigma at 10 uA (stretch) | 4 % or less | 8.7 / 8.5 % | | |
 | fold ratio sigma/mean (stretch) | 0.4 % or less | 0.314 / 0.314 % | | |
 | load resistor sigma/mean (reported) | none | 0.92 / 0.92 % | | |
+| model slope against transistors at 100 uA | within 0.3 % | 0.003 % | 0.022 % | 0.060 % |
+| model's mirror, fold and buffer terms against their own measurements, worst | within 0.03 % | 0.0004 % | 0.0029 % | 0.0083 % |
+| model against transistors at 5 and 10 uA, worst | within 0.1 % | 0.020 % | 0.011 % | 0.026 % |
+| model's own slope error at 100 uA | within 1 % | 0.078 % | -0.071 % | 0.259 % |
+| budget's noise against its whole chain | within 1 % | 0.030 % | 0.035 % | 0.027 % |
+| budget's rejection against its whole chain at 1 MHz | within 0.5 dB | 0.0000 dB | -0.0005 dB | 0.0000 dB |
 
 The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread (the last row) stays out of them. They miss their targets because of the buffer's offset, which sizing cut from 2.89 to 1.71 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). Those misses stand on signoff/pending.
 
