@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-from aurim import matching
+from aurim import matching, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "blocks"
@@ -398,12 +398,11 @@ def run_budget(folder, header, netlist, iin):
     return found
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise BudgetError(f"cannot read {text!r} as a current")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    return float(match[1]) * scale.get(match[2], 1.0)
+def spice_current(text):
+    try:
+        return measure.spice_number(text)
+    except ValueError:
+        raise BudgetError(f"cannot read {text!r} as a current") from None
 
 
 def environment(name):
@@ -416,7 +415,7 @@ def environment(name):
 def main():
     folder = environment("SIGNOFF_DIR")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    iin = spice_number(os.environ.get("SIGNOFF_IIN") or "100u")
+    iin = spice_current(os.environ.get("SIGNOFF_IIN") or "100u")
     for name, value in run_budget(folder, header, netlist, iin).items():
         print(f"{name} = {value:.6g}")
 

@@ -19,7 +19,6 @@ DIRECTIONS = {
     "antidiagonal": (math.sqrt(0.5), -math.sqrt(0.5)),
 }
 GROUPS = {"SENSE": "reference", "OUT": "output", "TRACK": "tracking", "VSS": "dummy"}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def environment(name):
@@ -27,13 +26,6 @@ def environment(name):
     if not value:
         raise SystemExit(f"{name} is not set; run this through the sign-off tool's bench")
     return value
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
-    if not match:
-        raise ValueError(f"cannot read {text!r} as a number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
 def subcircuit(text, name):
@@ -75,7 +67,7 @@ def transistors(netlist_text, cell=CELL):
         width = re.search(r"(?i)\bw\s*=\s*(\S+)", line)
         if not width:
             raise ValueError(f"device {words[0]} gives no width")
-        value = number(width[1])
+        value = measure.spice_number(width[1])
         found.append({"name": words[0].lower(), "drain": words[1].upper(), "gate": words[2].upper(),
                       "source": words[3].upper(), "width": value * 1e6 if value < 1e-3 else value})
     return found

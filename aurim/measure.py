@@ -1,8 +1,11 @@
 """Waveform and sweep measurements"""
 
 import math
+import re
 
 import numpy as np
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 # Input checks
@@ -15,6 +18,14 @@ def _number(name, value):
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value}")
     return value
+
+
+def spice_number(text):
+    """A number written as SPICE writes it, with an optional scale and unit (100u, 1.5meg, 5uA)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", str(text).strip().lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a number")
+    return float(match[1]) * SPICE_SCALES.get(match[2], 1.0)
 
 
 def _samples(name, values, length=None, dtype=float, minimum=2):

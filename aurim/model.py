@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from aurim.measure import _number
+from aurim.measure import _number, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MIRROR_RATIO = 2.15
@@ -340,11 +340,10 @@ def environment(name):
 
 def spice_current(text):
     """A current as signoff passes it, in A or with a SPICE suffix such as 100u."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?a?", text.strip().lower())
-    if not match:
-        raise ModelError(f"SIGNOFF_IIN = {text!r} is not a current")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    return float(match[1]) * scale.get(match[2], 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_IIN = {text!r} is not a current") from None
 
 
 def bench():

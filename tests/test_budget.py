@@ -286,19 +286,19 @@ def test_benches_off_one_operating_point_fail():
 
 @pytest.mark.parametrize("text, value", [("100u", 1e-4), ("5e-6", 5e-6), ("0.2m", 2e-4), (" 10U ", 1e-5)])
 def test_signoff_current_is_read(text, value):
-    assert budget.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert budget.spice_current(text) == pytest.approx(value, rel=1e-12)
 
 
 def test_range_ends_are_accepted():
     # 5 times 1e-6 lands a hair below 5e-6 in floating point.
-    assert budget.spice_number("5u") < 5e-6
+    assert budget.spice_current("5u") < 5e-6
     with pytest.raises(budget.BudgetError, match="is missing"):
-        budget.run_budget("/nowhere", "/nowhere/header.spice", "/nowhere/cells.spice", budget.spice_number("5u"))
+        budget.run_budget("/nowhere", "/nowhere/header.spice", "/nowhere/cells.spice", budget.spice_current("5u"))
 
 
 def test_unreadable_signoff_current_fails():
     with pytest.raises(budget.BudgetError, match="cannot read '100 uA' as a current"):
-        budget.spice_number("100 uA")
+        budget.spice_current("100 uA")
 
 
 def test_unreadable_transfer_fails():

@@ -331,3 +331,20 @@ def test_relative_sigma():
 def test_relative_sigma_bad_input(samples, message):
     with pytest.raises(ValueError, match=message):
         measure.relative_sigma(samples)
+
+
+# SPICE numbers
+
+def test_spice_number_reads_scales_and_units():
+    assert measure.spice_number("100u") == pytest.approx(1e-4, rel=1e-12)
+    assert measure.spice_number("1.5meg") == pytest.approx(1.5e6, rel=1e-12)
+    assert measure.spice_number("1.5m") == pytest.approx(1.5e-3, rel=1e-12)
+    assert measure.spice_number("5uA") == pytest.approx(5e-6, rel=1e-12)
+    assert measure.spice_number("-2e-3") == pytest.approx(-2e-3, rel=1e-12)
+    assert measure.spice_number("12") == 12.0
+
+
+def test_spice_number_refuses_garbage():
+    for text in ("lots", "", "1..2", "u5"):
+        with pytest.raises(ValueError, match="cannot read"):
+            measure.spice_number(text)
