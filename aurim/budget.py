@@ -5,10 +5,9 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-from aurim import matching, measure
+from aurim import decks, matching, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "blocks"
@@ -146,42 +145,15 @@ def supply_rejection(paths):
 
 # Block decks
 
-def block_deck(bench, header, netlist, iin):
-    """Text of a block bench with the sign-off's models and cells in place of the project's own."""
-    path = BENCHES / f"{bench}.sp"
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].startswith((".", "*")):
-        raise BudgetError(f"{path} has no title line")
-    written = [lines[0], f".include {header}", f".include {netlist}"]
-    found_iin = False
-    for line in lines[1:]:
-        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
-        if include and include[1].startswith("spice/"):
-            continue
-        if include and not os.path.isabs(include[1]):
-            line = f".include {ROOT / include[1]}"
-        if re.match(r"(?i)\s*\.param\s+iin\s*=", line):
-            line = f".param iin={iin:.9g}"
-            found_iin = True
-        written.append(line)
-    if not found_iin:
-        raise BudgetError(f"{path} sets no .param iin")
-    return "\n".join(written) + "\n"
-
-
 def run_deck(folder, bench, header, netlist, iin):
-    """Write and run one block deck with ngspice on one thread, and return its standard output."""
-    deck = pathlib.Path(folder) / f"{bench}.sp"
-    log = pathlib.Path(folder) / f"{bench}.log"
-    deck.write_text(block_deck(bench, header, netlist, iin))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
-    log.write_text(result.stdout + "\n" + result.stderr)
-    trouble = re.search(r"(?im)^.*(\berror\s*:|\berror on line|warning from checkvalid|no such vector).*$", result.stdout + "\n" + result.stderr)
-    if result.returncode != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit status {result.returncode}"
-        raise BudgetError(f"ngspice failed on {deck}: {reason}; see {log}")
-    return result.stdout
+    """Write and run one block deck, and return its standard output."""
+    folder = pathlib.Path(folder)
+    try:
+        deck = folder / f"{bench}.sp"
+        deck.write_text(decks.block_deck(BENCHES / f"{bench}.sp", header, netlist, iin))
+        return decks.run(deck, folder / f"{bench}.log")
+    except decks.DeckError as error:
+        raise BudgetError(str(error)) from None
 
 
 # Printed figures

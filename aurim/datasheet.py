@@ -301,7 +301,7 @@ def save(plt, fig, name, title):
 
 def transfer_error_pct(iin, vout, copy):
     """VOUT's error against IIN times the load copy's value over 2.15, as aurim.post computes it."""
-    reference = float(np.mean(copy)) / (100e-6 / post.RATIO) / post.RATIO
+    reference = post.copy_load_ohm(copy) / post.RATIO
     return 100.0 * (vout / (iin * reference) - 1.0)
 
 

@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+from aurim import decks
 from aurim.measure import _number, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -156,29 +157,6 @@ def terms(blocks, iin):
 
 # Block bench runs
 
-def deck_text(source, header, netlist, iin):
-    """A block bench as a deck for this run: the run's header and cells, and the current iin."""
-    lines = pathlib.Path(source).read_text().splitlines()
-    if not lines:
-        raise ModelError(f"{source} is empty")
-    body = []
-    found = 0
-    for line in lines[1:]:
-        if re.match(r"(?i)\s*\.include\s+spice/", line):
-            continue
-        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
-        if include and not os.path.isabs(include[1]):
-            line = f".include {ROOT / include[1]}"
-        if re.match(r"(?i)\s*\.param\b", line) and re.search(r"(?i)\biin\s*=", line):
-            line = re.sub(r"(?i)\biin\s*=\s*\S+", f"iin={iin:.9g}", line)
-            found += 1
-        line = re.sub(r"(?i)\bdesign_figures\s*=\s*\S+", "design_figures=0", line)
-        body.append(line)
-    if found != 1:
-        raise ModelError(f"{source} has {found} .param lines with iin, not 1")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
-
 def parse_figures(text, names, where):
     """The figures named in names from ngspice's 'name = value' lines; any missing or garbled one stops."""
     found = {}
@@ -201,13 +179,12 @@ def parse_figures(text, names, where):
 def run_deck(folder, header, netlist, block, iin):
     name = f"{block}_{iin * 1e6:.6g}ua".replace(".", "p")
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(ROOT / BLOCKS[block], header, netlist, iin))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise ModelError(f"ngspice failed on {deck}; see {folder / (name + '.log')}")
-    return parse_figures(result.stdout, FIGURES[block], f"{BLOCKS[block]} at {iin * 1e6:.6g} uA")
+    try:
+        deck.write_text(decks.block_deck(ROOT / BLOCKS[block], header, netlist, iin))
+        output = decks.run(deck, folder / f"{name}.log")
+    except decks.DeckError as error:
+        raise ModelError(str(error)) from None
+    return parse_figures(output, FIGURES[block], f"{BLOCKS[block]} at {iin * 1e6:.6g} uA")
 
 
 def run_blocks(folder, header, netlist, currents, chain=True):

@@ -30,6 +30,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def copy_load_ohm(copy):
+    """The load copy's value, from its voltage with 100 uA / 2.15 through it."""
+    return float(np.mean(copy)) / (100e-6 / RATIO)
+
+
 def value_at(x, y, point):
     if not (x.min() <= point <= x.max()):
         raise ValueError(f"{point:g} lies outside the sweep {x.min():g} .. {x.max():g}")
@@ -43,7 +48,7 @@ def transfer(folder):
     iin, vout = data["iin"], data["vout"]
 
     # reference from the load copy
-    load_ohm = float(np.mean(data["copy"])) / (100e-6 / RATIO)
+    load_ohm = copy_load_ohm(data["copy"])
     reference = load_ohm / RATIO
     say("load_copy_kohm", load_ohm / 1e3)
 
@@ -103,7 +108,7 @@ def wake_level(folder, level, tag):
     edge = falling_edge(time, pd)
 
     # expected output from the load copy
-    reference = float(np.mean(data["copy"])) / (100e-6 / RATIO) / RATIO
+    reference = copy_load_ohm(data["copy"]) / RATIO
     final_current = float(data["iin"][-1])
     expected = final_current * reference
     final = float(vout[-1])

@@ -185,15 +185,6 @@ def test_contributions_that_do_not_add_up_fail():
 
 # Block decks
 
-def test_block_deck_takes_the_signoff_files():
-    deck = budget.block_deck("budget_unit", "/run/header.spice", "/run/cells.spice", 50e-6)
-    lines = deck.splitlines()
-    assert lines[:3] == ["budget mirror unit", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert not any(re.match(r"\.include spice/", line) for line in lines)
-    assert ".param iin=5e-05" in lines
-    assert f".include {budget.ROOT / 'benches/lib/open.spice'}" in lines
-
-
 def test_run_budget_refuses_missing_files(tmp_path):
     with pytest.raises(budget.BudgetError, match="header.spice is missing"):
         budget.run_budget(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 100e-6)

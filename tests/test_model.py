@@ -117,25 +117,6 @@ def test_terms_buffer_offset_sign():
 
 # Block bench runs
 
-def test_deck_text(tmp_path):
-    source = tmp_path / "bench.sp"
-    source.write_text("block title\n.include spice/aurim_fold.spice\n.include benches/lib/open.spice\n"
-                      ".param iin=100u vforce=0.2\nR1 a 0 1k\n.end\n")
-    text = model.deck_text(source, "/run/header.spice", "/run/cells.spice", 5e-6)
-    lines = text.splitlines()
-    assert lines[:3] == ["block title", ".include /run/header.spice", ".include /run/cells.spice"]
-    assert "spice/aurim_fold.spice" not in text
-    assert f".include {ROOT / 'benches/lib/open.spice'}" in lines
-    assert ".param iin=5e-06 vforce=0.2" in lines
-
-
-def test_deck_text_needs_iin(tmp_path):
-    source = tmp_path / "bench.sp"
-    source.write_text("block title\nR1 a 0 1k\n.end\n")
-    with pytest.raises(model.ModelError, match="0 .param lines with iin"):
-        model.deck_text(source, "h", "n", 1e-4)
-
-
 def test_parse_figures():
     text = "Doing analysis\nx_v = 0.770462\nratio = 0.4658\n"
     assert model.parse_figures(text, ["x_v", "ratio"], "mirror_dc") == {"x_v": 0.770462, "ratio": 0.4658}
