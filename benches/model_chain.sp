@@ -9,7 +9,7 @@ Iin 0 sensed {iin}
 Vin sensed sense 0
 
 * whole front end, mirror output and load current metered
-Xopen sense out x fold load load vout vout 0 vdda 0 aurim_open
+Xopen sense out x fold load load vout vout 0 vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
 Vmirror out x 0
 Vload fold load 0
 

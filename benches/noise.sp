@@ -13,7 +13,8 @@ Vdomain domain 0 {vdd_domain}
 Inoise domain iin_src dc 100u ac 1
 Rsource domain iin_src 150k noisy=0
 Vin iin_src iin 0
-Xtop iin vout pd vdda 0 aurim
+* CAL low and OT at code 0, which adds no trim current
+Xtop iin vout pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim
 Xadc vout adc_load
 Icopy 0 copy {100u / 2.15}
 Xcopy copy 0 aurim_load

@@ -33,7 +33,7 @@ foreach level 100u 5u 200u
   alterparam pd_level = 1
   alterparam iref = $trimmed
   reset
-  save v(pd) v(vout) v(iin) v(xtop.load) v(copy) i(vin)
+  save v(pd) v(vout) v(iin) v(xtop.load) v(copy) i(vin) v(xtop.x) v(xtop.clamp)
   tran 2n $stop 0 5n
   let pd = v(pd)
   let vout = v(vout)
@@ -41,7 +41,9 @@ foreach level 100u 5u 200u
   let load = v(xtop.load)
   let copy = v(copy)
   let iin = i(vin)
-  wrdata wake_{$level}.dat pd vout sense load copy iin
+  let x = v(xtop.x)
+  let clamp = v(xtop.clamp)
+  wrdata wake_{$level}.dat pd vout sense load copy iin x clamp
   destroy all
 end
 .endc

@@ -1,5 +1,5 @@
 * AURIM bias
-.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS
+.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP RDY VDDA VSS
 
 * power-down inverters
 XI1N PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.5 keeps off-state leakage low at ff
@@ -69,6 +69,10 @@ XK8 NOR PD_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 XK9 NOR DET VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK10 CLAMP NOR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK11 CLAMP NOR VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ready flag
+XR1 RDY CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high once the clamp has opened, low in power-down
+XR2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCASN wake boost
 * Boost only while CLAMP is high. The floor alone would take several microseconds

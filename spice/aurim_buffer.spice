@@ -1,5 +1,5 @@
 * AURIM output buffer
-.subckt aurim_buffer INP INN OUT IBIAS PD PD_B VDDA VSS
+.subckt aurim_buffer INP INN OUT IBIAS PD PD_B CAL CMP OT0 OT1 OT2 OT3 OT4 OT5 OT6 VDDA VSS
 
 * reference diode
 XMref IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1 uA/um at tt, L=0.5 keeps the bias line light for wake

@@ -16,10 +16,10 @@ XMref ref_gate ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16
 XMsink ibias ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower driven from an ideal source, and a twin behind the load resistor
-Xbuffer inp out out ibias 0 vdda vdda 0 aurim_buffer
+Xbuffer inp out out ibias 0 vdda 0 cmp 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xsource inp_loaded inp aurim_load
-Xbuffer_loaded inp_loaded out_loaded out_loaded ibias_loaded 0 vdda vdda 0 aurim_buffer
+Xbuffer_loaded inp_loaded out_loaded out_loaded ibias_loaded 0 vdda 0 cmp_loaded 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 XCload_loaded out_loaded 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XMsink_loaded ibias_loaded ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -17,7 +17,7 @@ XMsink ibias ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 p
 
 * follower fed through the load resistor
 Xsource inp level aurim_load
-Xbuffer inp out out ibias 0 vdda vdda 0 aurim_buffer
+Xbuffer inp out out ibias 0 vdda 0 cmp 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control

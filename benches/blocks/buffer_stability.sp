@@ -23,12 +23,12 @@ Xsource_a inp_a level aurim_load
 Xsource_b inp_b level aurim_load
 
 * follower with voltage injection at INN
-Xbuffer_a inp_a inn_a out_a ibias_a 0 vdda vdda 0 aurim_buffer
+Xbuffer_a inp_a inn_a out_a ibias_a 0 vdda 0 cmp_a 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 Vinj_a inn_a out_a dc 0 ac 1
 XCload_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * twin with current injection at INN
-Xbuffer_b inp_b inn_b out_b ibias_b 0 vdda vdda 0 aurim_buffer
+Xbuffer_b inp_b inn_b out_b ibias_b 0 vdda 0 cmp_b 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 Vinj_b inn_b out_b dc 0 ac 0
 Iinj_b 0 inn_b dc 0 ac 1
 XCload_b out_b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -17,7 +17,7 @@ XMref ref_gate ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16
 XMsink ibias ref_gate 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower
-Xbuffer inp out out ibias pd pd_b vdda 0 aurim_buffer
+Xbuffer inp out out ibias pd pd_b 0 cmp 0 0 0 0 0 0 0 vdda 0 aurim_buffer
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .option method=gear

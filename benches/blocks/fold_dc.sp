@@ -9,7 +9,7 @@ fold block at its operating point
 Vdd vdda 0 dc {vdd} ac 1
 Vpd pd 0 {pdon*vdd}
 Vdesign design 0 {design_figures}
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp vdda 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda 0 aurim_bias
 
 * mirror on X, fold into its real load
 Iin 0 sensed {iin}
@@ -22,7 +22,7 @@ Vm load top 0
 Xload top 0 aurim_load
 
 * twin into a forced LOAD level
-Xbias_forced 0 track_forced vcasn_forced vcasp_forced ibias_forced pd_buf_forced pd_b_forced clamp_forced vdda 0 aurim_bias
+Xbias_forced 0 track_forced vcasn_forced vcasp_forced ibias_forced pd_buf_forced pd_b_forced clamp_forced rdy_forced vdda 0 aurim_bias
 Iin_forced 0 sense_forced {iin}
 Xmirror_forced sense_forced out_forced track_forced vcasn_forced clamp_forced 0 aurim_mirror
 Vx_forced out_forced x_forced 0

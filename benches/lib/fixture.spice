@@ -10,7 +10,8 @@ Xpd pdin pd vdig pd_driver
 * input through the sense device
 Xsense sensed ref domain sense_source
 Vin sensed iin 0
-Xtop iin vout pd vdda 0 aurim
+* CAL low and OT at code 0, which adds no trim current
+Xtop iin vout pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim
 Xadc vout adc_load
 
 * load copy for the reference
