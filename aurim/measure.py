@@ -238,6 +238,32 @@ def rejection_db(ripple_in, response_out):
     return float(result) if result.ndim == 0 else result
 
 
+def band_minimum(freq, values, f_low, f_high):
+    """Return (value, frequency) of the smallest value within f_low..f_high, band edges included.
+
+    The edges are interpolated in log frequency, so that a minimum at an edge
+    between two sweep points is found as well.
+    """
+    freq = _increasing("freq", freq)
+    if freq[0] <= 0:
+        raise ValueError(f"freq must be positive, starts at {freq[0]}")
+    values = _samples("values", values, length=freq.size)
+    f_low = _number("f_low", f_low)
+    f_high = _number("f_high", f_high)
+    if not f_low < f_high:
+        raise ValueError(f"f_low ({f_low}) must be below f_high ({f_high})")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise ValueError(f"band {f_low} .. {f_high} Hz is outside the data {freq[0]} .. {freq[-1]} Hz")
+
+    # Search the points inside and the interpolated edges
+    inside = (freq > f_low) & (freq < f_high)
+    edges = np.interp(np.log10([f_low, f_high]), np.log10(freq), values)
+    band_freq = np.concatenate(([f_low], freq[inside], [f_high]))
+    band_values = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    index = int(np.argmin(band_values))
+    return float(band_values[index]), float(band_freq[index])
+
+
 # Statistics
 
 def worst(values, key=abs):

@@ -150,7 +150,18 @@ def startup(folder):
             say("start_us", measure.settling_time(time, bias, start, final, 0.05) * 1e6)
 
 
-BENCHES = {"transfer": transfer, "wake": wake, "startup": startup}
+# rejection band between the 1 MHz and 100 MHz rows
+BAND_HZ = (1e6, 100e6)
+
+
+def psrr(folder):
+    data = wrdata.read(folder / "psrr.dat", ["frequency", "vout_db"])
+    worst, frequency = measure.band_minimum(data["frequency"].real, -data["vout_db"].real, *BAND_HZ)
+    say("psrr_band_worst_db", worst)
+    say("psrr_band_worst_mhz", frequency / 1e6)
+
+
+BENCHES = {"transfer": transfer, "wake": wake, "startup": startup, "psrr": psrr}
 
 
 def main(argv):

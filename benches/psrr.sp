@@ -24,7 +24,7 @@ echo "op_vcasn_v = $&vcasn"
 
 * refuse a dead or wrong operating point
 if abs(error) < 2 & abs(iin - 100u) < 0.5u & vcasn > 0.3
-  ac dec 20 100k 200meg
+  ac dec 40 100k 200meg
   meas ac gain_1mhz find vdb(vout) at=1meg
   meas ac gain_100mhz find vdb(vout) at=100meg
   let psrr_1mhz = -gain_1mhz

@@ -282,6 +282,46 @@ def test_rejection_bad_input(ripple, response, message):
         measure.rejection_db(ripple, response)
 
 
+def notch_db(freq, depth_db, center_hz):
+    """A rejection curve of 40 dB with a notch of depth_db at center_hz, one decade wide."""
+    return 40.0 - depth_db * np.exp(-np.log10(freq / center_hz) ** 2 / 0.05)
+
+
+def test_band_minimum_finds_notch():
+    freq = np.logspace(5, np.log10(2e8), 400)
+    value, where = measure.band_minimum(freq, notch_db(freq, 19.0, 20e6), 1e6, 100e6)
+    assert value == pytest.approx(21.0, abs=0.01)
+    assert where == pytest.approx(20e6, rel=0.02)
+
+
+def test_band_minimum_takes_the_deeper_of_two():
+    freq = np.logspace(5, np.log10(2e8), 400)
+    deeper_high = notch_db(freq, 5.0, 3e6) + notch_db(freq, 15.0, 50e6) - 40.0
+    assert measure.band_minimum(freq, deeper_high, 1e6, 100e6)[1] == pytest.approx(50e6, rel=0.02)
+    deeper_low = notch_db(freq, 15.0, 3e6) + notch_db(freq, 5.0, 50e6) - 40.0
+    assert measure.band_minimum(freq, deeper_low, 1e6, 100e6)[1] == pytest.approx(3e6, rel=0.02)
+
+
+def test_band_minimum_at_an_edge():
+    freq = np.array([1e5, 1e6, 3e6, 2e7, 2e8])
+    falling = np.array([60.0, 50.0, 45.0, 30.0, 10.0])
+    value, where = measure.band_minimum(freq, falling, 1e6, 100e6)
+    assert where == pytest.approx(100e6)
+    assert value == pytest.approx(30.0 - 20.0 * np.log10(5.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, values, low, high, message", [
+    ([1e5, 1e6, 1e7], [1.0, 2.0], 1e6, 1e7, "samples"),
+    ([1e5, 1e6, 1e6], [1.0, 2.0, 3.0], 1e6, 1e6, "increasing"),
+    ([1e5, 1e6, 1e7], [1.0, 2.0, 3.0], 1e6, 1e8, "outside"),
+    ([1e5, 1e6, 1e7], [1.0, np.nan, 3.0], 1e6, 1e7, "finite"),
+    ([1e5, 1e6, 1e7], [1.0, 2.0, 3.0], 1e7, 1e6, "below"),
+])
+def test_band_minimum_bad_input(freq, values, low, high, message):
+    with pytest.raises(ValueError, match=message):
+        measure.band_minimum(freq, values, low, high)
+
+
 # Statistics
 
 @pytest.mark.parametrize(
