@@ -9,7 +9,7 @@ FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
 SIGNOFF_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_105
 CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
 CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
-CROSSING_BENCHES := transfer psrr wake stability startup
+CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
@@ -92,7 +92,7 @@ corners: venv netlist layout
 	    || echo "make corners: signoff sim ended with status $$? at $$corner, so a row missed or a bench failed"; \
 	  cat build/corners/$$corner.log; \
 	done
-	python3 -m aurim.corners build/corners doc/corners.rst
+	python3 -m aurim.corners $(CROSSINGS_CONFIG) build/corners doc/corners.rst
 
 # sweep the model against the transistors from 5 to 200 uA at each corner, outside CI
 # Each corner's model bench writes build/linearity/CORNER.csv and judges the model's rows as well.

@@ -5,9 +5,11 @@ import pathlib
 import re
 import sys
 import textwrap
+import tomllib
 
 CORNERS = ("ss_1v62_105", "ff_1v98_m40", "sf_1v62_m40", "fs_1v62_105")
 ROW = re.compile(r"^row (\w+), (met|missed|measured|not measured)(?: on the (\w+))?: (.*)$")
+VALUE = re.compile(r"^(.*?) \((.*?)\) at (\w+)")
 BENCH = re.compile(r"^(\w+) (\w+): (.*)$")
 
 INTRO = """\
@@ -19,16 +21,45 @@ Crossing corners
    build/corners. Run make corners to write it again; do not edit it by hand.
 
 The sign-off judges AURIM at tt_1v80_27, ss_1v62_m40 and ff_1v98_105. ``make corners`` runs
-the transfer, rejection, wake, stability and start-up benches at the four crossings that those
-corners leave out, with the configuration signoff/crossings/aurim_crossings.toml, which adds the
-crossings to the sign-off's own. The slow-supply crossings take the high resistor and capacitor
-corner and ff_1v98_m40 the low one. The mirror array is simulated from its extraction and every
-other block from its schematic. The run is outside CI, and its rows gate nothing.
+every bench that is not sampled ({benches}) at the four crossings that those corners leave out,
+with the configuration signoff/crossings/aurim_crossings.toml, which adds the crossings to the
+sign-off's own. The slow-supply crossings take the high resistor and capacitor corner and
+ff_1v98_m40 the low one. The mirror array is simulated from its extraction and every other block
+from its schematic. The run is outside CI, and its rows gate nothing.
 
-The figures below are those of the ``make corners`` run that ended at {ended}. A row that a bench could not
-measure, or that missed its limit, is listed as such. transresistance_typical is judged at
-tt_1v80_27 only, so its misses here show the untrimmed load's spread and fail nothing.
+The table holds every row of the configuration, the project's own rows included, as judged by
+the ``make corners`` run that ended at {ended}. A row that the sign-off holds at named corners only
+is still judged here where its bench runs, and says so. A sampled row is run at its own corners only.
 """
+
+
+def load_rows(config, root="."):
+    """Every [[spec]] row of a configuration and the files it includes, in order.
+
+    Included paths are taken from the project's root, as the sign-off takes them.
+    """
+    config, root = pathlib.Path(config), pathlib.Path(root)
+    rows, seen = [], set()
+
+    def visit(path):
+        if path in seen:
+            raise ValueError(f"{path} is included twice")
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise ValueError(f"{path}: no such configuration") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path}: {error}") from None
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            visit((root / name).resolve())
+        rows.extend(data.get("spec", []))
+
+    visit(config.resolve())
+    if not rows:
+        raise ValueError(f"{config} holds no row")
+    return rows
 
 
 def read(folder, corner):
@@ -42,8 +73,13 @@ def read(folder, corner):
             if not match:
                 raise ValueError(f"{path}: cannot read {line!r}")
             name, status, _, rest = match.groups()
-            value = rest.split(" at ")[0] if status != "not measured" else rest
-            rows[name] = (status, value.split(" (")[0])
+            if status == "not measured":
+                rows[name] = (status, "", rest)
+                continue
+            value = VALUE.match(rest)
+            if not value or value[3] != corner:
+                raise ValueError(f"{path}: cannot read the value of {line!r}")
+            rows[name] = (status, value[1], value[2])
             continue
         match = BENCH.match(line)
         if match and match[2] == corner:
@@ -53,51 +89,89 @@ def read(folder, corner):
     return rows, benches
 
 
-def table(results):
-    names = list(dict.fromkeys(name for rows, _ in results.values() for name in rows))
+def restriction(row):
+    """Where the sign-off holds a row, or None for every corner."""
+    if "samples" in row:
+        where = ", ".join(row.get("corners", [])) or "tt_1v80_27"
+        return f"sampled at {where} only"
+    if "corners" in row:
+        return f"held at {', '.join(row['corners'])} only"
+    return None
+
+
+def judge(rows, results):
+    """Return the table's cells and the sentences that name each miss."""
+    cells, misses, gaps = {}, [], []
+    for row in rows:
+        name, held = row["name"], restriction(row)
+        for corner, (found, _) in results.items():
+            status, value, limit = found.get(name, ("not run", "", ""))
+            if status == "not run":
+                if held is None:
+                    gaps.append(f"{name} was not judged at {corner}")
+                cells[name, corner] = f"not run, {held}" if held else "not run"
+                continue
+            if status == "not measured":
+                cells[name, corner] = "not measured"
+                misses.append(f"At {corner}, {name} could not be measured ({limit}).")
+                if held is None:
+                    gaps.append(f"{name} could not be measured at {corner}")
+                continue
+            note = f", {held}" if held and status != "measured" else ""
+            cells[name, corner] = f"{value} ({status}{note})"
+            if status == "missed":
+                sentence = f"At {corner}, {name} reads {value} against {limit}."
+                if held:
+                    sentence += f" The sign-off holds this row at {held.split(' at ')[1]}."
+                elif row.get("stretch"):
+                    sentence += " It is a stretch row."
+                misses.append(sentence)
+    return cells, misses, gaps
+
+
+def table(rows, corners, cells):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
-    lines += [f"     - {corner}" for corner in results]
-    for name in names:
-        lines.append(f"   * - {name}")
-        for rows, _ in results.values():
-            status, value = rows.get(name, ("not run", ""))
-            lines.append(f"     - {value} ({status})" if value else f"     - {status}")
+    lines += [f"     - {corner}" for corner in corners]
+    for row in rows:
+        lines.append(f"   * - {row['name']}")
+        lines += [f"     - {cells[row['name'], corner]}" for corner in corners]
     return lines
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m aurim.corners LOG_FOLDER REPORT")
-    folder, report = pathlib.Path(argv[0]), pathlib.Path(argv[1])
+def main(argv, root="."):
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m aurim.corners CONFIG LOG_FOLDER REPORT")
+    rows = load_rows(argv[0], root)
+    folder, report = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     results = {corner: read(folder, corner) for corner in CORNERS}
-    print(f"corners: read {len(results)} logs from {folder}")
+    print(f"corners: read {len(rows)} rows from {argv[0]} and {len(results)} logs from {folder}")
+    cells, misses, gaps = judge(rows, results)
 
-    misses = [f"{name} {status} at {corner} ({value})" for corner, (rows, _) in results.items()
-              for name, (status, value) in rows.items() if status in ("missed", "not measured")]
-    summary = ["Misses of this run, including the rows that are judged at tt_1v80_27 only:", ""]
-    summary += [f"- {miss}" for miss in misses] if misses else ["- none"]
+    # report the table, then the misses in words, then the figures
     ended = max((folder / f"{corner}.log").stat().st_mtime for corner in CORNERS)
     stamp = datetime.datetime.fromtimestamp(ended, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = [INTRO.format(ended=stamp)] + summary + ["", "Rows", "----", ""] + table(results) + ["", "Printed figures", "---------------", ""]
+    benches = sorted({bench for _, found in results.values() for bench in found})
+    lines = [INTRO.format(ended=stamp, benches=", ".join(benches))]
+    lines += ["Rows", "----", ""] + table(rows, CORNERS, cells) + ["", "Misses", "------", ""]
+    lines += [" ".join(misses) if misses else "Every row that was judged at the crossings met its limit.", ""]
+    lines += ["Printed figures", "---------------", ""]
     lines += ["Each bench's figures as signoff sim summarised them, with ranges over the levels that a bench runs. The summary shortens a long list with 'and N more'.", ""]
-    for corner, (_, benches) in results.items():
+    for corner, (_, found) in results.items():
         lines += [corner, "~" * len(corner), "", "::", ""]
-        for bench, figures in benches.items():
+        for bench, figures in found.items():
             wrapped = textwrap.wrap(f"{bench}: {figures}", 96, subsequent_indent="    ", break_on_hyphens=False)
             lines += [f"   {line}" for line in wrapped]
         lines.append("")
     report.write_text("\n".join(lines))
     print(f"corners: wrote {report}")
 
-    # list every miss, and fail where a bench could not measure its row
-    unmeasured = 0
-    for corner, (rows, _) in results.items():
-        for name, (status, value) in rows.items():
-            if status in ("missed", "not measured"):
-                print(f"corners: {name} {status} at {corner}: {value}")
-                unmeasured += status == "not measured"
-    if unmeasured:
-        raise SystemExit(f"corners: {unmeasured} rows could not be measured")
+    # name every miss, and fail where a row that holds everywhere was not judged
+    for miss in misses:
+        print(f"corners: {miss}")
+    if gaps:
+        for gap in gaps:
+            print(f"corners: {gap}")
+        raise SystemExit(f"corners: {len(gaps)} rows that hold at every corner were not judged")
 
 
 if __name__ == "__main__":
