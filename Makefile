@@ -9,13 +9,13 @@ FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
 SIGNOFF_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_105
 CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
 CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
-CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model
+CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim cal_decision modes
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
+.PHONY: all venv netlist bench blocks mc wake gradient trim search test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
 
 all: netlist
 
@@ -49,6 +49,14 @@ wake: venv netlist layout
 
 gradient: venv netlist layout
 	$(SIM) gradient --corner $(CORNER)
+
+# run the calibrated mode's benches at one corner: the trim's 128 codes, the decision time and the mode changes
+trim: venv netlist layout
+	$(SIM) trim cal_decision modes --corner $(CORNER)
+
+# run the offset search on the 30 fixed-seed samples at tt_1v80_27
+search: venv netlist layout
+	$(SIM) cal_search --corner tt_1v80_27 --samples 30
 
 # the test command: unit tests, then the whole sign-off
 test: pytest signoff

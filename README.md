@@ -9,8 +9,9 @@ AURIM is a current-sense front-end hard macro on SKY130 for the power-gating con
                   | IIN                       | X           | IIN/2.15
                   v                           |             v
   PD --> aurim_bias --VCASN--> aurim_mirror --+        LOAD --> aurim_buffer --> VOUT --> ADC (2 pF)
-            |                  21.5 : 10 units             |
-            +--VCASP, IBIAS, PD_B, CLAMP              aurim_load (4.3 kohm)
+            |                  21.5 : 10 units             |     ^   ^    |
+            +--VCASP, IBIAS, PD_B, CLAMP              aurim_load |   |    +--> CMP
+            +--> RDY                                (4.3 kohm)  CAL OT[6:0]
 ```
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The mirror array is the only drawn block. The sign-off simulates it from its extraction and every other block from its schematic, with an estimated 40 fF at node X for the route from the array to the fold.
@@ -20,12 +21,16 @@ The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po
 | Port | Direction | Description |
 |---|---|---|
 | IIN | input, current | 5 to 200 uA into the sense node, which sits at one NMOS VGS (0.4 to 0.9 V) |
-| VOUT | output | 2.0 kohm x IIN, drives the ADC's 2 pF sampling capacitor |
+| VOUT | output | 2.0 kohm x IIN, drives the ADC's 2 pF sampling capacitor; not valid while CAL is high |
 | PD | input | high powers the macro down, 1.8 V CMOS level |
 | VDDA | supply | 1.62 to 1.98 V |
 | VSS | ground | |
+| CAL | input | high opens the buffer's loop for the offset search, 1.8 V CMOS level; ignored while PD is high |
+| CMP | output | high when the buffer's offset at the present code is positive (VOUT would rise); low in power-down |
+| RDY | output | high once the bias runs and the sense clamp has opened after PD fell; low in power-down |
+| OT0 to OT6 | input | offset-trim code in two's complement, OT6 the sign; 0 adds no trim current; static outside a search |
 
-Instantiate it as `Xaurim IIN VOUT PD VDDA VSS aurim` after `.include spice/aurim.spice`.
+Instantiate it as `Xaurim IIN VOUT PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6 aurim` after `.include spice/aurim.spice`. Every bench instantiates it in that order with CAL low and OT at code 0, and every row of the specification is judged so.
 
 ## Results
 
@@ -97,6 +102,8 @@ make test
 | `make blocks CORNER=...` | runs the block benches under benches/blocks |
 | `make mc` | runs the 30 fixed-seed mismatch samples on the ratio mirror and prints the ratio spread as sigma/mean |
 | `make wake` | steps PD low at 100, 5 and 200 uA and prints the settling times and peaks |
+| `make trim CORNER=...` | runs the trim's 128 codes, the comparator's decision time and the mode changes with CAL at one corner |
+| `make search` | runs the offset search on the 30 fixed-seed mismatch samples at tt_1v80_27 and prints the residual offset and the calibrated chain's error |
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
 | `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
