@@ -31,7 +31,9 @@ Vot6 ot6 0 0
 
 .control
 save all
-let undecided = 0
+
+* Keep values across analyses in shell variables, since each op starts a new plot.
+set undecided = 0
 
 * trim the reference so that 10 uA flows in
 op
@@ -39,42 +41,44 @@ let newref = 10u * 10u / i(vin)
 alter Iref dc = $&newref
 op
 let high = v(vdig)
+set high = "$&high"
 let untrimmed = 1000 * (v(vout) - v(load))
 echo "offset_untrimmed_mv = $&untrimmed"
 
 * search the code MSB first with CAL high
 * The code runs from -64 to 63 with OT6 as its sign, so the offset-binary code u = code + 64
 * is monotonic in the trim, and its top bit is OT6 inverted. Start from u = 0 (code -64).
-alter vcal dc = $&high
-alter vot6 dc = $&high
-let u = 0
+alter vcal dc = $high
+alter vot6 dc = $high
+set u = 0
 foreach k 6 5 4 3 2 1 0
   if $k = 6
     alter vot6 dc = 0
   else
-    alter vot{$k} dc = $&high
+    alter vot{$k} dc = $high
   end
   op
 
   * keep the bit unless CMP says that the offset is positive at the trial code
   let cmp = v(cmp)
-  let weight = 2 ^ $k
-  if cmp < 0.1 * high
-    let u = u + weight
+  if cmp < 0.1 * $high
+    let trial = $u + 2 ^ $k
+    set u = "$&trial"
   else
-    if cmp > 0.9 * high
+    if cmp > 0.9 * $high
       if $k = 6
-        alter vot6 dc = $&high
+        alter vot6 dc = $high
       else
         alter vot{$k} dc = 0
       end
     else
       echo "CMP reads $&cmp V at bit $k, between the rails"
-      let undecided = undecided + 1
+      let count = $undecided + 1
+      set undecided = "$&count"
     end
   end
 end
-let code = u - 64
+let code = $u - 64
 echo "cal_code = $&code"
 
 * close the loop at the code found and judge the chain at 10 and 100 uA
@@ -99,7 +103,7 @@ foreach level 10u 100u
   echo "iin{$tag}_ua = $&iin"
 
   * refuse an undecided search or a wrong operating point
-  if undecided = 0 & abs(iin / $level - 1) < 0.005 & v(xopen.vcasn) > 0.3
+  if $undecided = 0 & abs(iin / $level - 1) < 0.005 & v(xopen.vcasn) > 0.3
     echo "residual_offset{$tag}_mv = $&residual"
     if $level = 10u
       echo "chain_cal_error_10ua_pct = $&chain"

@@ -25,9 +25,10 @@ Xcopy copy 0 aurim_load
 .option method=gear
 
 .control
-save i(vdda) i(vin) v(pd) v(cal) v(cmp) v(rdy) v(vout) v(copy) v(xtop.vcasn)
+save i(vdda) i(vin) v(vdig) v(pd) v(cal) v(cmp) v(rdy) v(vout) v(copy) v(xtop.vcasn)
 tran 2n 18u 0 5n
 let half = 0.5 * v(vdig)[0]
+set half = "$&half"
 
 * power-down with CAL high
 meas tran supply_pd_cal avg i(vdda) from=2u to=3u
@@ -39,8 +40,8 @@ echo "cmp_pd_v = $&cmp_pd"
 echo "rdy_pd_v = $&rdy_pd"
 
 * RDY after PD falls with CAL high
-meas tran pd_fall when v(pd)=half fall=1
-meas tran rdy_rise when v(rdy)=half td=3u rise=1
+meas tran pd_fall when v(pd)=$half fall=1
+meas tran rdy_rise when v(rdy)=$half td=3u rise=1
 let rdy_delay = (rdy_rise - pd_fall) * 1e6
 echo "rdy_delay_us = $&rdy_delay"
 

@@ -32,6 +32,14 @@ The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po
 
 Instantiate it as `Xaurim IIN VOUT PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6 aurim` after `.include spice/aurim.spice`. Every bench instantiates it in that order with CAL low and OT at code 0, and every row of the specification is judged so.
 
+## Calibrated mode
+
+The buffer can find and cancel its own input offset. While CAL is high and PD is low, switches inside the buffer break its feedback from VOUT, tie its inverting input to its non-inverting input, and open the Miller branch, so that the two stages act as an open-loop comparator on LOAD. CMP then tells the sign of the offset at the code on OT[6:0]. A 7-bit trim DAC in the first stage moves the offset by one step per code, from the most negative trim at code -64 to the most positive at code 63. A successive-approximation search, MSB first, sets each bit from CMP, and when CAL falls the loop closes again with the code held. Both inputs see LOAD during the search, so the offset is found at the common-mode level of the current that flows at the time.
+
+VOUT is not valid while CAL is high, and it needs up to the exit settling time after CAL falls. The search must wait for RDY after a wake. The macro ignores CAL while PD is high, and CMP and RDY are low in power-down, so a search that runs into a power-down reads no decision. The trim step follows absolute temperature, and a code found at one temperature leaves a part of the offset at another. Search at power-on and whenever the die temperature has moved by 20 K or more since the last search. Do not search at every wake, since the code holds across power-down.
+
+The search's logic is not part of this release. The benches run the same search from the simulator's control loop (cal_search), and signoff/pending lists the logic.
+
 ## Results
 
 The extracted figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25 (the same figures as a run in the working tree), with the mirror array extracted and every other block as its schematic. The schematic figures come from `signoff sim signoff/aurim.toml BENCHES --schematic` at each corner on the same design, where the mirror carries no wire capacitance at all, so its rejection reads high. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27. Each cell gives the extracted figure first, then the schematic's. The model's rows were run with the mirror extracted only.
