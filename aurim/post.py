@@ -150,7 +150,68 @@ def startup(folder):
             say("start_us", measure.settling_time(time, bias, start, final, 0.05) * 1e6)
 
 
-BENCHES = {"transfer": transfer, "wake": wake, "startup": startup}
+# overdrive step and CAL edge in the cal_decision deck
+OVERDRIVE_STEP_S = 0.5e-6
+VCASN_FLOOR_V = 0.3
+
+
+def crossing_after(time, signal, level, start, rising):
+    """First time after start at which signal crosses level in the given direction, or None."""
+    after = np.nonzero(time >= start)[0]
+    if after.size < 2:
+        raise ValueError(f"the record ends before {start:g} s")
+    t, v = time[after], signal[after]
+    if rising:
+        found = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        found = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    if not found.size:
+        return None
+    i = found[0]
+    return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+
+
+def decision_time(folder, name, rising):
+    """CMP's time to half its swing after the overdrive step, from the settled opposite decision."""
+    data = wrdata.read(folder / f"decision_{name}.dat", ["time", "v(cmp)", "v(vdda)"])
+    time, cmp = data["time"], data["v(cmp)"]
+    half = float(np.mean(data["v(vdda)"])) / 2
+    window = float(time[-1]) - OVERDRIVE_STEP_S
+
+    # refuse a start that is not the opposite decision
+    before = cmp[time <= OVERDRIVE_STEP_S]
+    if (rising and before.max() >= half) or (not rising and before.min() <= half):
+        print(f"CMP does not start from the opposite decision before the {name} step, so its time is the window")
+        return window
+    crossing = crossing_after(time, cmp, half, OVERDRIVE_STEP_S, rising)
+    if crossing is None:
+        print(f"CMP never decides after the {name} step, so its time is the window")
+        return window
+    return crossing - OVERDRIVE_STEP_S
+
+
+def exit_settling(folder, level):
+    """VOUT's time back within 1 % of its final value after CAL falls at the macro pin."""
+    data = wrdata.read(folder / f"exit_{level}.dat", ["time", "v(cal)", "v(vout)", "v(xtop.load)", "v(xtop.vcasn)"])
+    time, vout = data["time"], data["v(vout)"]
+    edge = falling_edge(time, data["v(cal)"])
+    final, load = float(vout[-1]), float(data["v(xtop.load)"][-1])
+    if float(data["v(xtop.vcasn)"][-1]) < VCASN_FLOOR_V or abs(final / load - 1.0) > 0.02:
+        print(f"VOUT ends at {final:.4g} V against LOAD at {load:.4g} V, so the exit time at {level} is the run length")
+        return float(time[-1]) - edge
+    return measure.settling_time(time, vout, edge, final, 0.01)
+
+
+def cal_decision(folder):
+    times = {name: decision_time(folder, name, rising) for name, rising in (("fall", False), ("rise", True))}
+    for name, value in times.items():
+        say(f"decision_{name}_us", value * 1e6)
+    say("decision_time_us", max(times.values()) * 1e6)
+    say("exit_settle_us", exit_settling(folder, "100ua") * 1e6)
+    say("exit_settle_5ua_us", exit_settling(folder, "5ua") * 1e6)
+
+
+BENCHES = {"transfer": transfer, "wake": wake, "startup": startup, "cal_decision": cal_decision}
 
 
 def main(argv):

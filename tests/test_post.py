@@ -173,3 +173,93 @@ def test_post_needs_signoff_dir(monkeypatch):
 def test_post_refuses_unknown_bench():
     with pytest.raises(SystemExit, match="usage"):
         post.main(["nothing"])
+
+
+# Calibration decision
+
+STEP = 0.5e-6
+SUPPLY = 1.62
+
+
+def decision_columns(delay, rising, settled=True):
+    time = np.linspace(0.0, 10.5e-6, 2101)
+    start, end = (0.0, SUPPLY) if rising else (SUPPLY, 0.0)
+    if not settled:
+        start = end
+    cmp = np.where(time < STEP + delay, start, end)
+
+    # Give the edge 10 ns so that the crossing is interpolated
+    ramp = (time - (STEP + delay - 5e-9)) / 10e-9
+    cmp = np.where(np.abs(ramp - 0.5) <= 0.5, start + (end - start) * ramp, cmp)
+    return {"time": time, "v(cmp)": cmp, "v(vdda)": np.full_like(time, SUPPLY)}
+
+
+def exit_columns(tau=0.1e-6, final=0.2, load=0.2):
+    time = np.linspace(0.0, 4.5e-6, 4501)
+    cal = np.where(time < 0.5e-6, SUPPLY, 0.0)
+    vout = np.where(time < 0.5e-6, SUPPLY, final + (SUPPLY - final) * np.exp(-(time - 0.5e-6) / tau))
+    ones = np.ones_like(time)
+    return {"time": time, "v(cal)": cal, "v(vout)": vout, "v(xtop.load)": load * ones, "v(xtop.vcasn)": 0.7 * ones, "v(cmp)": 0 * ones}
+
+
+def decision_files(folder, fall=2e-6, rise=1e-6, settled=True, exit_final=0.2):
+    write(folder / "decision_fall.dat", decision_columns(fall, rising=False, settled=settled))
+    write(folder / "decision_rise.dat", decision_columns(rise, rising=True))
+    write(folder / "exit_100ua.dat", exit_columns(final=exit_final, load=0.2))
+    write(folder / "exit_5ua.dat", exit_columns(tau=0.2e-6, final=0.01, load=0.01))
+
+
+@pytest.mark.parametrize("fall, rise", [(2e-6, 1e-6), (1e-6, 3e-6)])
+def test_decision_takes_the_slower_sign(tmp_path, capsys, fall, rise):
+    decision_files(tmp_path, fall=fall, rise=rise)
+    post.cal_decision(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["decision_fall_us"][0] == pytest.approx(fall * 1e6, abs=1e-3)
+    assert found["decision_rise_us"][0] == pytest.approx(rise * 1e6, abs=1e-3)
+    assert found["decision_time_us"] == [pytest.approx(max(fall, rise) * 1e6, abs=1e-3)]
+
+
+def test_exit_settles_like_one_pole(tmp_path, capsys):
+    decision_files(tmp_path)
+    post.cal_decision(tmp_path)
+    found = figures(capsys.readouterr().out)
+
+    # 1.42 V down to 2 mV of 0.2 V takes tau ln(1.42 / 0.002)
+    assert found["exit_settle_us"][0] == pytest.approx(0.1 * np.log(1.42 / 0.002), rel=2e-3)
+    assert found["exit_settle_5ua_us"][0] == pytest.approx(0.2 * np.log(1.61 / 0.0001), rel=2e-3)
+
+
+def test_decision_from_the_same_side_is_the_window(tmp_path, capsys):
+    decision_files(tmp_path, settled=False)
+    post.cal_decision(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["decision_fall_us"][0] == pytest.approx(10.0, abs=1e-6)
+    assert found["decision_time_us"][0] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_decision_that_never_comes_is_the_window(tmp_path, capsys):
+    decision_files(tmp_path, rise=20e-6)
+    post.cal_decision(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["decision_rise_us"][0] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_exit_to_a_wrong_level_is_the_run_length(tmp_path, capsys):
+    decision_files(tmp_path, exit_final=0.25)
+    post.cal_decision(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["exit_settle_us"][0] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_decision_needs_its_files(tmp_path):
+    decision_files(tmp_path)
+    (tmp_path / "exit_100ua.dat").unlink()
+    with pytest.raises(ValueError, match="exit_100ua.dat"):
+        post.cal_decision(tmp_path)
+
+
+def test_decision_refuses_garbled_file(tmp_path):
+    decision_files(tmp_path)
+    (tmp_path / "decision_rise.dat").write_text(" time v(cmp) v(vdda)\n 0 1.62\n")
+    with pytest.raises(ValueError, match="decision_rise.dat"):
+        post.cal_decision(tmp_path)

@@ -1,0 +1,73 @@
+AURIM offset trim
+.include spice/aurim.spice
+.include benches/lib/frontend.spice
+
+* supplies, PD and 100 uA in
+Vdda vdda 0 {vdd}
+Vdomain domain 0 {vdd_domain}
+Vdig vdig 0 {vdd}
+Vpdin pdin 0 0
+Xpd pdin pd vdig pd_driver
+Iref ref 0 100u
+Xsense sensed ref domain sense_source
+Vin sensed iin 0
+
+* code pins, each from its own bench source
+Vot0 ot0 0 0
+Vot1 ot1 0 0
+Vot2 ot2 0 0
+Vot3 ot3 0 0
+Vot4 ot4 0 0
+Vot5 ot5 0 0
+Vot6 ot6 0 0
+
+* macro with CAL low
+Xtop iin vout pd vdda 0 0 cmp rdy ot0 ot1 ot2 ot3 ot4 ot5 ot6 aurim
+Xadc vout adc_load
+
+* A step is 0.1 to 0.25 mV on 0.2 V, so the default tolerance would blur it.
+.option reltol=1e-6 vntol=1e-10 abstol=1e-16
+
+.control
+set wr_vecnames
+set wr_singlescale
+let code = vector(128) - 64
+let offset_mv = vector(128)
+let vcasn = vector(128)
+
+* read the logic level from the supply
+op
+let level = v(vdda)
+set high = "$&level"
+destroy
+setplot const
+
+* step through the codes from -64 to 63
+let index = 0
+while index < 128
+  let word = code[index]
+  if word < 0
+    let word = word + 128
+  end
+  let bit = 0
+  while bit < 7
+    let level = $high * (floor(word / 2^bit) - 2 * floor(word / 2^(bit + 1)))
+    alter vot$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let value = 1000 * (v(vout) - v(xtop.load))
+  set offset = "$&value"
+  let value = v(xtop.vcasn)
+  set bias = "$&value"
+  destroy
+  setplot const
+  let offset_mv[index] = $offset
+  let vcasn[index] = $bias
+  let index = index + 1
+end
+
+setscale code
+wrdata trim.dat offset_mv vcasn
+.endc
+.end
