@@ -61,9 +61,16 @@ def unstarted(tmp_path_factory):
 
 
 def test_psrr_fails_with_bias_off(asleep):
-    values = run(asleep, "psrr")
-    assert float(values["psrr_1mhz_db"]) == 0.0
-    assert float(values["psrr_100mhz_db"]) == 0.0
+    print("running psrr at tt_1v80_27 with PD held high")
+    result = subprocess.run(["signoff", "sim", "signoff/aurim.toml", "psrr", "--corner", "tt_1v80_27"],
+                            cwd=asleep, capture_output=True, text=True)
+
+    # The deck refuses the operating point and prints 0 dB, and the band's post finds no sweep,
+    # so the sign-off voids the run and measures neither rejection row.
+    log = (asleep / "build/signoff/aurim.sim.psrr/spec/psrr/tt_1v80_27/run.log").read_text()
+    assert "psrr_1mhz_db = 0\n" in log and "psrr_100mhz_db = 0\n" in log
+    for row in ("supply_rejection", "supply_rejection_100mhz", "psrr_band_worst"):
+        assert f"row {row}, not measured" in result.stdout, result.stdout
 
 
 def test_noise_fails_with_bias_off(asleep):
