@@ -206,32 +206,33 @@ XMcode_n6 ot6_b OT6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 
 XMcode_p6 ot6_b OT6 VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * calibration enable
-* CAL reaches the switches only while PD is low, through a NAND with PD_B.
+* CAL reaches the switches only while PD is low, through a NAND with PD_B. The gated
+* signal is cal_on, since ngspice folds case and a node named cal would join the CAL pin.
 XMcal_nand_n1 cal_b CAL cal_stack VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5 for a low leak in power-down; it drives only switch gates
 XMcal_nand_n2 cal_stack PD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcal_nand_p1 cal_b CAL VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcal_nand_p2 cal_b PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcal_inv_n cal cal_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcal_inv_p cal cal_b VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcal_inv_n cal_on cal_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcal_inv_p cal_on cal_b VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * calibration switches
 XMfeedback INN cal_b inn_gate VSS sky130_fd_pr__nfet_01v8 L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 130 ohm at ss, a quarter of the 600 ohm budget; L 0.3 keeps its leak low in CAL
-XMshort INP cal inn_gate VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, since it carries no current; L 0.5 for a low leak in normal mode
+XMshort INP cal_on inn_gate VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, since it carries no current; L 0.5 for a low leak in normal mode
 XMmiller stage1 cal_b miller_switch VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ adds about 5 % to Rzero at ss
 * Ground the open Miller branch. Left floating, it follows OUT below VSS and turns the switch back on.
-XMmiller_hold miller_switch cal VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds the branch's node
+XMmiller_hold miller_switch cal_on VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds the branch's node
 
 * stage1 clamp in CAL
 * Hold stage1 near its trip point while OUT is low. Without it stage1 runs up to VDDA and the
 * next 0.1 mV decision has to bring it back on 13 nA. It is off at the trip, where OUT is above stage1.
-XMclamp_switch stage1 cal clamp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XMclamp_switch stage1 cal_on clamp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 XMclamp clamp clamp OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same L as Mdrive, so that its threshold follows the trip point
 
 * comparator read-out
 XMread_n1 cmp_b OUT read_stack VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, it loads OUT with about 2 fF
-XMread_n2 read_stack cal VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ blocks the shoot-through from OUT's normal levels, up to 0.46 V
+XMread_n2 read_stack cal_on VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ blocks the shoot-through from OUT's normal levels, up to 0.46 V
 XMread_p1 cmp_b OUT VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the threshold near mid-rail
-XMread_p2 cmp_b cal VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds CMP low outside CAL
+XMread_p2 cmp_b cal_on VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds CMP low outside CAL
 XMcmp_n CMP cmp_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L 0.5 for a low leak in power-down
 XMcmp_p CMP cmp_b VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
