@@ -100,12 +100,39 @@ def falling_edge(time, signal):
 WAKE_LEVELS = (("100u", ""), ("5u", "_5ua"), ("200u", "_200ua"))
 
 
+def clamp_release(time, clamp, edge):
+    """Time at which the sense clamp opens after the PD edge, and how often it closes again."""
+    high = float(clamp.max())
+    after = time > edge
+    closed = clamp >= high / 2
+    opening = np.nonzero(after[1:] & closed[:-1] & ~closed[1:])[0]
+    if len(opening) == 0:
+        return None, 0
+    index = opening[0]
+    release = float(np.interp(high / 2, [clamp[index + 1], clamp[index]], [time[index + 1], time[index]]))
+    later = np.arange(len(time) - 1) > index
+    reclamps = int(np.count_nonzero(later & ~closed[:-1] & closed[1:]))
+    return release, reclamps
+
+
 def wake_level(folder, level, tag):
-    data = wrdata.read(folder / f"wake_{level}.dat", ["time", "pd", "vout", "sense", "load", "copy", "iin"])
+    names = ["time", "pd", "vout", "sense", "load", "copy", "iin", "x", "clamp"]
+    data = wrdata.read(folder / f"wake_{level}.dat", names)
     time, pd, vout = data["time"], data["pd"], data["vout"]
 
     # PD edge at the macro pin
     edge = falling_edge(time, pd)
+
+    # sense and fold nodes at the clamp's release and at the end
+    release, reclamps = clamp_release(time, data["clamp"], edge)
+    if release is None:
+        print(f"the sense clamp{tag} never opens, so release{tag}_us is the run length and the node values are the last")
+        release = float(time[-1])
+    say(f"release{tag}_us", (release - edge) * 1e6)
+    say(f"reclamps{tag}", reclamps)
+    for name in ("sense", "x"):
+        say(f"{name}_release{tag}_v", float(np.interp(release, time, data[name])))
+        say(f"{name}_final{tag}_v", float(data[name][-1]))
 
     # expected output from the load copy
     reference = copy_load_ohm(data["copy"]) / RATIO

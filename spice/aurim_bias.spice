@@ -1,5 +1,5 @@
 * AURIM bias
-.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP RDY VDDA VSS
+.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP RDY SENSE VBP HOLD VDDA VSS
 
 * power-down inverters
 XI1N PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L 0.5 keeps off-state leakage low at ff
@@ -70,6 +70,55 @@ XK9 NOR DET VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XK10 CLAMP NOR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK11 CLAMP NOR VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* release latch
+* Hold DET low once the clamp has opened, until PD rises. VCASN dips each time the
+* sense node nears its operating point, and the detector would clamp it again.
+XK12 DET NOR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ outruns the weak pull-ups on DET at once
+
+* wake timer
+XW1 TMR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=7.78 ps=7.78  $ one tenth of the core current
+XW2 TMR CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the timer at zero until the clamp opens
+XC4 TMR VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF
+
+* early end of the window
+* End the window as soon as a unit at SENSE carries about 50 uA's density: at large
+* inputs X needs no hold, and the hold's sink would pull it below its operating point.
+XE1 EN SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ a unit's bottom
+XE2 EN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA at tt, a unit's share of about 27 uA
+XE3 TMR EN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the timer at once
+
+XW3 TMR_B TMR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW4 TMR_B TMR VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XW5 DONE TMR_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW6 DONE TMR_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold window, NOR of PD, DONE and ST
+* Wait for ST to fall before holding X: until then the injector overdrives the core
+* about threefold, and the fold replica would stop X below its operating point.
+XW7 W1 PD_BUF VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW8 W2 DONE W1 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW9 HOLD ST W2 VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XW10 HOLD PD_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW11 HOLD DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW12 HOLD ST VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense pre-bias reference
+XA1 SG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.2 uA at tt
+XA2 SG PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks SG high in power-down, so the stack settles from above
+XA3 SG DONE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA4 SG SG SR VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ level shift, matched to the sensing device
+XA5 SR SR SRS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ unit replica: L 1 reads n UT above L 3, so e^-2 of the 5 uA density
+XA6 SRS PD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sense pre-bias source
+* A flipped follower: the sensing device carries a fixed 0.25 uA and the PMOS supplies
+* the rest, so SENSE rises fast and stops at SR without bootstrapping SG.
+XA7 SB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the shift's current; SB must rise fast enough to stop the source
+XA8 SB SG SENSE VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XA9 SB TMR_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the source off when the window ends
+XA10 SP CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ off until the clamp opens
+XA11 SENSE SB SP VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no limiter: at ss_1v62_m40 it has only 1.1 V of VSG
+
 * ready flag
 XR1 RDY CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high once the clamp has opened, low in power-down
 XR2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,7 +127,7 @@ XR2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 * Boost only while CLAMP is high. The floor alone would take several microseconds
 * to charge the cascode gate line; VCASN overshoots by 0.1 to 0.15 V and decays back.
 XG1 BOOST VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1 core copy charges the 2.5 pF cascode gate line in 0.15 us
-XG2 VCASN NOR BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on only while CLAMP is high
+XG2 VCASN DONE BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on only while CLAMP is high
 
 * wire loads
 CWVCASP VCASP VSS 30f  $ estimated wire load

@@ -81,14 +81,21 @@ def test_transfer_refuses_short_sweep(tmp_path):
 
 # Wake
 
-def wake_columns(final_scale=1.0, tau=0.2e-6, level=100e-6):
+def wake_columns(final_scale=1.0, tau=0.2e-6, level=100e-6, release=1.1e-6):
     time = np.linspace(0.0, 6e-6, 6001)
     pd = np.where(time < 1e-6, 1.8, 0.0)
     expected = level * 4300.0 / RATIO
     vout = np.where(time < 1e-6, 0.0, expected * final_scale * (1.0 - np.exp(-(time - 1e-6) / tau)))
     ones = np.ones_like(time)
-    return {"time": time, "pd": pd, "vout": vout, "sense": 0.7 * ones, "load": vout,
-            "copy": ones * 4300.0 * 100e-6 / RATIO, "iin": level * ones}
+
+    # SENSE reaches 0.5 V and X 1.0 V at the release, then both settle
+    opened = time >= release
+    rising = 0.5 * np.clip((time - 1e-6) / (release - 1e-6), 0.0, 1.0)
+    sense = np.where(opened, 0.7 - 0.2 * np.exp(-(time - release) / 0.1e-6), rising)
+    x = np.where(opened, 0.6 + 0.4 * np.exp(-(time - release) / 0.2e-6), 1.0)
+    clamp = np.where(opened, 0.0, 1.8)
+    return {"time": time, "pd": pd, "vout": vout, "sense": sense, "load": vout,
+            "copy": ones * 4300.0 * 100e-6 / RATIO, "iin": level * ones, "x": x, "clamp": clamp}
 
 
 def wake_files(folder, **changes):
@@ -127,6 +134,62 @@ def test_wake_needs_every_level(tmp_path):
     wake_files(tmp_path)
     (tmp_path / "wake_200u.dat").unlink()
     with pytest.raises(ValueError, match="wake_200u.dat"):
+        post.wake(tmp_path)
+
+
+def test_wake_reads_nodes_at_release(tmp_path, capsys):
+    wake_files(tmp_path, **{"5u": {"release": 1.3e-6}})
+    post.wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["release_5ua_us"] == [pytest.approx(0.3, abs=2e-3)]
+    assert found["release_us"] == [pytest.approx(0.1, abs=2e-3)]
+    assert found["sense_release_5ua_v"] == [pytest.approx(0.5, abs=0.02)]
+    assert found["x_release_5ua_v"] == [pytest.approx(1.0, abs=0.02)]
+    assert found["sense_final_5ua_v"] == [pytest.approx(0.7, abs=1e-6)]
+    assert found["x_final_5ua_v"] == [pytest.approx(0.6, abs=1e-6)]
+    assert found["reclamps_5ua"] == [0.0]
+
+
+def test_wake_counts_reclamps(tmp_path, capsys):
+    columns = wake_columns(level=5e-6)
+    time = columns["time"]
+    columns["clamp"] = np.where((time < 1.1e-6) | ((time > 2e-6) & (time < 2.1e-6)) | ((time > 3e-6) & (time < 3.1e-6)), 1.8, 0.0)
+    wake_files(tmp_path)
+    write(tmp_path / "wake_5u.dat", columns)
+    post.wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["reclamps_5ua"] == [2.0]
+    assert found["release_5ua_us"] == [pytest.approx(0.1, abs=2e-3)]
+
+
+def test_wake_reports_run_length_when_clamp_stays_shut(tmp_path, capsys):
+    columns = wake_columns(level=5e-6)
+    columns["clamp"] = 1.8 * np.ones_like(columns["time"])
+    wake_files(tmp_path)
+    write(tmp_path / "wake_5u.dat", columns)
+    post.wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["release_5ua_us"] == [pytest.approx(5.0, rel=1e-3)]
+
+
+def test_wake_needs_the_fold_node(tmp_path):
+    wake_files(tmp_path)
+    columns = wake_columns(level=5e-6)
+    del columns["x"]
+    write(tmp_path / "wake_5u.dat", columns)
+    with pytest.raises(ValueError, match="no vector 'x'"):
+        post.wake(tmp_path)
+
+
+def test_wake_refuses_garbled_clamp(tmp_path):
+    wake_files(tmp_path)
+    path = tmp_path / "wake_5u.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[-1] = "garbled"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="wake_5u.dat"):
         post.wake(tmp_path)
 
 

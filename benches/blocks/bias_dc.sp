@@ -8,7 +8,7 @@ Vbench vbench 0 {vdd}
 Vpd pd 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 
 * bias under test
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias
 
 * buffer reference diode
 Vib ibias_diode ibias 0

@@ -8,7 +8,7 @@ Vdd vdda 0 pwl(0 {vstart} {ramp} {vdd})
 Vpd pd 0 pwl(0 {pdon*vdd} 1u {pdon*vdd} 1.001u 0)
 
 * bias and its loads
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias
 Vib ibias_diode ibias 0
 XDIODE ibias_diode ibias_diode vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -23,10 +23,10 @@ Vpd pd 0 0
 Iref ref 0 {iin}
 Xsense sensed ref domain sense_source
 Vin sensed sense 0
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda_bias 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda_bias 0 aurim_bias
 Xmirror sense x track vcasn clamp 0 aurim_mirror
 Vcasp_injection vcasp_fold vcasp dc 0 ac 0
-Xfold x load vcasp_fold pd_b vdda_fold 0 aurim_fold
+Xfold x load vcasp_fold pd_b vbp hold vdda_fold 0 aurim_fold
 CWX x 0 40f
 Xload load 0 aurim_load
 Iload_injection 0 load dc 0 ac 0

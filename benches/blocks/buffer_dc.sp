@@ -14,7 +14,7 @@ Vin inp 0 0.2
 Vdesign design 0 {design_figures}
 
 * bias block with the mirror on its TRACK input
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda_bias 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda_bias 0 aurim_bias
 Iin 0 sense {iin}
 Xmirror sense out track vcasn clamp 0 aurim_mirror
 Vout_hold out 0 {vdd/2}
@@ -25,7 +25,7 @@ Vinj_a inn_a out_a dc 0 ac 1
 XCload_a out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * twin with current injection, on its own bias
-Xbias_b 0 track_b vcasn_b vcasp_b ibias_b pd_buf_b pd_b_b clamp_b rdy_b vdda_bias 0 aurim_bias
+Xbias_b 0 track_b vcasn_b vcasp_b ibias_b pd_buf_b pd_b_b clamp_b rdy_b sense_b vbp_b hold_b vdda_bias 0 aurim_bias
 Iin_b 0 sense_b {iin}
 Xmirror_b sense_b out_b_mirror track_b vcasn_b clamp_b 0 aurim_mirror
 Vout_hold_b out_b_mirror 0 {vdd/2}

@@ -9,7 +9,7 @@ fold block at its operating point
 Vdd vdda 0 dc {vdd} ac 1
 Vpd pd 0 {pdon*vdd}
 Vdesign design 0 {design_figures}
-Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy vdda 0 aurim_bias
+Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias
 
 * mirror on X, fold into its real load
 Iin 0 sensed {iin}
@@ -17,16 +17,16 @@ Vin sensed sense 0
 Xmirror sense out track vcasn clamp 0 aurim_mirror
 Vx out x 0
 CWX x 0 40f
-Xfold x load vcasp pd_b vdda 0 aurim_fold
+Xfold x load vcasp pd_b vbp hold vdda 0 aurim_fold
 Vm load top 0
 Xload top 0 aurim_load
 
 * twin into a forced LOAD level
-Xbias_forced 0 track_forced vcasn_forced vcasp_forced ibias_forced pd_buf_forced pd_b_forced clamp_forced rdy_forced vdda 0 aurim_bias
+Xbias_forced 0 track_forced vcasn_forced vcasp_forced ibias_forced pd_buf_forced pd_b_forced clamp_forced rdy_forced sense_forced vbp_forced hold_forced vdda 0 aurim_bias
 Iin_forced 0 sense_forced {iin}
 Xmirror_forced sense_forced out_forced track_forced vcasn_forced clamp_forced 0 aurim_mirror
 Vx_forced out_forced x_forced 0
-Xfold_forced x_forced load_forced vcasp_forced pd_b_forced vdda 0 aurim_fold
+Xfold_forced x_forced load_forced vcasp_forced pd_b_forced vbp_forced hold_forced vdda 0 aurim_fold
 Vforce load_forced 0 {vforce}
 
 .option method=gear

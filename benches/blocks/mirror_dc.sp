@@ -9,17 +9,17 @@ mirror block at its operating point
 Vdd vdda 0 {vdd}
 
 * mirror on its own bias, with the fold on X
-Xbias 0 track_bias vcasn vcasp ibias pd_buf pd_b clamp rdy vdda 0 aurim_bias
+Xbias 0 track_bias vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias
 Vtrack track_bias track 0
 Iin 0 sensed {iin}
 Vin sensed sense 0
 Xmirror sense out track vcasn clamp 0 aurim_mirror
 Vout out x 0
-Xfold x load vcasp pd_b vdda 0 aurim_fold
+Xfold x load vcasp pd_b vbp hold vdda 0 aurim_fold
 Xload load 0 aurim_load
 
 * twin with OUT held by a source
-Xbias_held 0 track_held vcasn_held vcasp_held ibias_held pd_buf_held pd_b_held clamp_held rdy_held vdda 0 aurim_bias
+Xbias_held 0 track_held vcasn_held vcasp_held ibias_held pd_buf_held pd_b_held clamp_held rdy_held sense_held vbp_held hold_held vdda 0 aurim_bias
 Iin_held 0 sense_held {iin}
 Xmirror_held sense_held out_held track_held vcasn_held clamp_held 0 aurim_mirror
 Vhold out_held 0 0.5
