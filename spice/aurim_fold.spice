@@ -52,7 +52,7 @@ XHP1 PF NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XHP2 PF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XHP3 VF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1, saturates at 0.1 V
 XHP4 HA PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:8 feeds the sensing device; no narrower, or the ratio drifts
-XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PF low: the mirror kicks VF, HA and PF up as HOLD rises
+XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PF low: the mirror kicks VF, HA and PF up as HOLD rises, so the sink acts at once
 
 * fold replica
 XHR0 RS HOLD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -66,7 +66,7 @@ XHR5 VF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 * A flipped follower: the sensing device carries the fixed current from HA and the NMOS
 * below sinks the rest, so X comes down fast and stops at R. Below R it gives X no more
 * than that fixed current, so the mirror takes X over as it conducts.
-XHA1 HA HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks HA high, so the sink acts as soon as NB rises
+XHA1 HA HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parked low like PF: a node parked high would feed VSS through the mirror
 XHA2 HA VF Y VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same density as the shift: the 1:8 PMOS gives a fifth
 XHA3 Y HA YL VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ narrow, so HA and the sensing device's drain sit high
 XHA4 YL NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 50 uA brings 12 pF down 0.8 V in 0.2 us
