@@ -13,13 +13,13 @@ X2 VSS VSS S_D_p0p0 VSS sky130_fd_pr__nfet_01v8 ad=17.4 pd=120.58 as=17.4 ps=120
 .ends
 
 * ideal neighbours
-.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP VDDA VSS
+.subckt aurim_bias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP RDY SENSE VBP HOLD VDDA VSS
 Vcasn VCASN VSS 1.0
 Vtrack TRACK VSS 1.0
 Vclamp CLAMP VSS 0
 .ends
 
-.subckt aurim_fold X LOAD VCASP PD_B VDDA VSS
+.subckt aurim_fold X LOAD VCASP PD_B VBP HOLD VDDA VSS
 Vx X 0 0.9
 Rload LOAD 0 1k
 .ends
@@ -28,6 +28,6 @@ Rload LOAD 0 1k
 R1 LOAD VSS 4.3k
 .ends
 
-.subckt aurim_buffer INP INN OUT IBIAS PD PD_B VDDA VSS
+.subckt aurim_buffer INP INN OUT IBIAS PD PD_B CAL CMP OT0 OT1 OT2 OT3 OT4 OT5 OT6 VDDA VSS
 Rout OUT VSS 10k
 .ends
