@@ -78,10 +78,10 @@ XK12 DET NOR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * wake timer
 XW1 TMR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=3.2 nf=1 ad=0.928 as=0.928 pd=7.78 ps=7.78  $ one tenth of the core current
 XW2 TMR CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the timer at zero until the clamp opens
-XC4 TMR VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF
+XC4 TMR VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF: the window closes 0.3 to 0.6 us after the release
 
 * early end of the window
-* End the window as soon as a unit at SENSE carries about 50 uA's density: at large
+* End the window as soon as a unit at SENSE carries about 27 uA's density: at large
 * inputs X needs no hold, and the hold's sink would pull it below its operating point.
 XE1 EN SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ a unit's bottom
 XE2 EN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA at tt, a unit's share of about 27 uA
@@ -112,7 +112,7 @@ XA5 SR SR SRS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=1 ad=46.4 as=46.4 pd=320.
 XA6 SRS PD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense pre-bias source
-* A flipped follower: the sensing device carries a fixed 0.25 uA and the PMOS supplies
+* A flipped follower: the sensing device carries a fixed 1.2 uA and the PMOS supplies
 * the rest, so SENSE rises fast and stops at SR without bootstrapping SG.
 XA7 SB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to the shift's current; SB must rise fast enough to stop the source
 XA8 SB SG SENSE VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -125,10 +125,11 @@ XR1 RDY CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=
 XR2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCASN wake boost
-* Boost only while CLAMP is high. The floor alone would take several microseconds
-* to charge the cascode gate line; VCASN overshoots by 0.1 to 0.15 V and decays back.
+* Boost until the wake window ends. The floor alone would take several microseconds
+* to charge the cascode gate line, and the unit cascodes draw VCASN down as SENSE rises;
+* VCASN overshoots by 0.1 to 0.3 V and decays back once DONE rises.
 XG1 BOOST VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1 core copy charges the 2.5 pF cascode gate line in 0.15 us
-XG2 VCASN DONE BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on only while CLAMP is high
+XG2 VCASN DONE BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on until the wake window ends
 
 * wire loads
 CWVCASP VCASP VSS 30f  $ estimated wire load
