@@ -11,6 +11,9 @@ CODES = np.arange(-64, 64)
 # below this VCASN the bias never started and the sweep shows an empty circuit
 VCASN_FLOOR_V = 0.3
 
+# figures that fail every trim row, for a sweep on a dead bias
+DEAD_BIAS_FIGURES = {"trim_step_min": 0.0, "trim_step_max": 1000.0, "trim_range": 0.0}
+
 
 def offsets_by_code(code, offset):
     """Offsets ordered from code -64 to 63; every code must appear exactly once."""
@@ -58,9 +61,9 @@ def report(folder):
     vcasn = float(data["vcasn"].min())
     post.say("vcasn_min_v", vcasn)
     if vcasn < VCASN_FLOOR_V:
-        print(f"VCASN falls to {vcasn:.3g} V, so the bias never started and the trim figures are reported as 0")
-        for name in ("trim_step_min", "trim_step_max", "trim_range"):
-            post.say(name, 0.0)
+        print(f"VCASN falls to {vcasn:.3g} V, so the bias never started and the trim figures are reported as failing")
+        for name, value in DEAD_BIAS_FIGURES.items():
+            post.say(name, value)
         return
 
     found = figures(offsets)

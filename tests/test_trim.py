@@ -98,6 +98,7 @@ def test_dead_bias_reports_failing_figures(tmp_path, capsys):
     trim.report(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["trim_step_min"] == 0 and found["trim_range"] == 0
+    assert found["trim_step_max"] == 1000
 
 
 # Broken input
