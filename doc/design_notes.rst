@@ -52,6 +52,60 @@ Buffer offset
    The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV on the schematic and 1.71 mV with the mirror extracted (offset), against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
 
 
+Wake at every input
+-------------------
+
+Clamp released five times
+   At 5 uA and ss_1v62_m40 (wake bench) CLAMP closed again five times before it stayed open near 4.7 us after PD fell. Each time SENSE neared its level, the channel charge that the cascodes took pulled VCASN down by about 0.15 V, and the detector clamped the sense node again. One NMOS now holds the detector low from the first release until PD rises, so the clamp opens once per wake and RDY rises once.
+
+Replica currents several times off
+   The first fold replica took its current as a small difference of two PMOS copies, and a 0.42 um wide PMOS carried 0.34 uA where its width ratio gave 0.09 uA, so the replica level sat 170 mV high (wake bench, ss_1v62_m40). Ratioed devices are now at least 4 um wide, and the replica carries half of a 2:1 pair.
+
+Level shift against its sensing device
+   At L = 0.15 um the level shift and the sensing device of the hold disagreed by 60 mV, because their drains sit 0.3 to 0.45 V apart and DIBL made up the rest (wake bench, ss_1v62_m40). Both are now L = 0.5 um, with the sensing device's width set to the ratio that its PMOS feed really gives.
+
+No headroom for a follower at ss_1v62_m40
+   X sits at 0.60 V there with a PMOS VSG near 1.0 V, so a PMOS follower on X, or any source referred to VBP in series with the SENSE source, ran out of voltage (wake bench). The fold side of the hold takes its current from a PMOS mirror in weak inversion, and the SENSE source has no limiter.
+
+Bias overshoot at wake
+   The start-up injector holds VBP at 0.19 V, against 0.32 V settled, for about 0.2 us after PD falls at ss_1v62_m40, and the replicas read low, so the hold stopped X below its operating point (wake bench). HOLD now waits for the injector's node ST to fall, and the replica sits further above X's operating point.
+
+SENSE overshoot
+   SENSE overshot its level by up to 109 mV at ff_1v98_105 (wake bench), because the pre-bias source's control node rose on 0.3 uA and its replica had not settled at the release. The sensing current is now four times larger.
+
+Power-down current of the hold
+   The first hold drew 23 uA in power-down at tt_1v80_27 (supply bench), because a node parked high met a PMOS mirror whose gate was parked low. Every node of the hold is now parked low.
+
+Larger wakes lengthened
+   With the hold's sink on until its timer ended the window, X was pulled down for too long and the 100 uA wake took 0.48, 0.69 and 0.36 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 (wake bench). A detector of unit size on SENSE now ends the window as soon as a unit carries the density of about 27 uA in, so the 100 and 200 uA wakes do not wait for the timer.
+
+Rejection through the hold's bias
+   The supply budget missed its whole chain by 0.12 dB at 100 MHz (tests/test_budget.py), because VDDA's ripple reached VBP through the hold's switched node and the gate of its core-current copy. Grounding that copy's well instead cost 1.1 to 1.5 dB at 1 MHz (psrr). The switched node is now grounded outside the window, and the copy is four times smaller with its well on VDDA.
+
+Calibrated mode
+---------------
+
+Open Miller branch turned itself back on
+   With the Miller switch open and its far node left floating, that node followed OUT down to -0.39 V, the NMOS switch conducted again, and CMP had not decided 10 us after the overdrive step at ss_1v62_m40 (cal_decision). An NMOS now grounds the node while CAL is high, and the decision takes 2.2 us.
+
+First stage ran away in the low decision
+   With CAL high and OUT low, the first stage kept climbing (0.92 V and rising at 0.03 V/us after 10 us), so the next 0.1 mV decision would have had to pull it back on about 13 nA (cal_decision, ss_1v62_m40). A diode from the first stage to OUT, switched in by CAL, now holds the first stage near its trip point while OUT is low, and is off at the trip. The decision from a fully settled state without the diode was not measured.
+
+Trim steps blurred by the solver
+   With ngspice's default tolerance, VOUT - LOAD carried about 0.2 mV of solver error, and the trim steps read 0.20 to 0.51 mV for currents that were exact (trim, tt_1v80_27). The trim deck now runs at a relative tolerance of 1e-6, and its steps are even to 1 %.
+
+Leakage of the code logic
+   With L = 0.15 um, the nine logic gates that stay powered raised the power-down current from 0.004 to 0.16 uA at ff_1v98_105 (supply). They are L = 0.5 um, and the figure is 0.009 uA.
+
+Internal CAL net joined the CAL pin
+   The gated calibration signal inside the buffer was named cal, and ngspice folds case, so it was the CAL pin itself. With PD and CAL both high, the gate that should have held the switches in their normal state drove the pin against the bench's driver, and VDDA drew 47 uA at tt_1v80_27 and 74 uA at ff_1v98_105 (modes). The net is now cal_on, and the figure is 0.005 uA at ff_1v98_105. Every row with CAL low had passed, because the gate and the driver then agreed.
+
+Overdrive in series with INP
+   A source in series with the buffer's INP pin moves both gates in CAL, since the short switch ties the inverting gate to that pin, so it gives the comparator no overdrive. The cal_decision deck instead injects the pair's equivalent current at the first stage's folding node, scaled by the pair's transconductance measured in closed loop at the same corner.
+
+Calibrated chain spread at 100 uA
+   After the search, VOUT's error at 100 uA has a sigma of 0.62 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. In the 30 samples the two happen to be correlated, and the fold reads 0.42 %.
+
 Model
 -----
 
