@@ -134,6 +134,11 @@ def wake_level(folder, level, tag):
         say(f"{name}_release{tag}_v", float(np.interp(release, time, data[name])))
         say(f"{name}_final{tag}_v", float(data[name][-1]))
 
+    # measure how far X dips below its final value once the clamp has opened
+    released = time >= release
+    x_final = float(data["x"][-1])
+    say(f"x_undershoot{tag}_mv", 1e3 * (x_final - float(data["x"][released].min())))
+
     # expected output from the load copy
     reference = copy_load_ohm(data["copy"]) / RATIO
     final_current = float(data["iin"][-1])

@@ -46,30 +46,31 @@ XHB2 NB VBP HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.5
 XHB3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHB4 NB HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feed of the level shift
-* Take VF's current from a PMOS mirror in weak inversion: a copy of VBP would need
-* 0.3 V and VF comes within 0.25 V of VDDA at ss_1v62_m40.
-XHP1 PF NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fifth of the core current
-XHP2 PF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XHP3 VF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1, saturates at 0.1 V
-XHP4 HA PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:8 feeds the sensing device; no narrower, or the ratio drifts
-XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PF low: the mirror kicks VF, HA and PF up as HOLD rises, so the sink acts at once
+* feed of the detector
+XHP1 PF NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fifth of the core current, the feed
+XHP2 PF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ weak inversion: G and D come within 0.25 V of VDDA at ss_1v62_m40
+XHP3 G PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ twice the feed: the feed itself plus the copy of D's pre-bias
+XHP4 D PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pre-biases D at a quarter of the feed, so it needs no charging before it acts
+XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PF low: the mirror kicks G up as HOLD rises, so the sink acts at once
 
 * fold replica
+* Compare the replica's current at X's level with the feed, and give the sink only the
+* difference: the sink's gate is referred to VSS, so it turns off at any level of X.
 XHR0 RS HOLD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XHR1 R R RS VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=1 ad=58 as=58 pd=400.58 ps=400.58  $ the 5 uA density: L 0.5 reads 1.7 n UT above L 1.75, enough for the bias overshoot at wake
-XHR2 R HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHR3 R NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the feed: half of it through the replica
-XHR4 VF VF R VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ level shift, wide for weak inversion and headroom
-XHR5 VF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHR1 D XS RS VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ four times the fold's density at 5 uA, which L 0.5 reads 1.7 n UT above L 1.75
+XHR2 D D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small: D must follow X within a few ns
+XHR3 G D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:4, takes four times the replica's current from G
 
 * hold sink
-* A flipped follower: the sensing device carries the fixed current from HA and the NMOS
-* below sinks the rest, so X comes down fast and stops at R. Below R it gives X no more
-* than that fixed current, so the mirror takes X over as it conducts.
-XHA1 HA HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parked low like PF: a node parked high would feed VSS through the mirror
-XHA2 HA VF Y VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ same density as the shift: the 1:8 PMOS gives a fifth
-XHA3 Y HA YL VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ narrow, so HA and the sensing device's drain sit high
-XHA4 YL NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 50 uA brings 12 pF down 0.8 V in 0.2 us
+XHA1 G G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHA2 G HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the sink off outside the window
+XHA4 Y G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 12.5 times the feed; more overshoots X at ff_1v98_105, where the core runs high at wake
 XHW X HOLD Y VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the hold off X as one
+XHWP X HOLD_B Y VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ passes X above HOLD less a threshold at ff
+
+* sense switch
+* Give the replica's gate its own switch, which carries no sink current. Read through
+* the sink's switch, the replica sees X less the switch's drop and the loop relaxes.
+XHS1 X HOLD XS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with XHS2 under 2 kohm, so XS trails X by under 2 ns
+XHS2 X HOLD_B XS VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -150,6 +150,19 @@ def test_wake_reads_nodes_at_release(tmp_path, capsys):
     assert found["reclamps_5ua"] == [0.0]
 
 
+def test_wake_reports_undershoot_of_x(tmp_path, capsys):
+    columns = wake_columns(level=5e-6)
+    time = columns["time"]
+    columns["x"] = columns["x"] - 0.05 * np.exp(-((time - 2.5e-6) / 0.05e-6) ** 2)
+    wake_files(tmp_path)
+    write(tmp_path / "wake_5u.dat", columns)
+    post.wake(tmp_path)
+    found = figures(capsys.readouterr().out)
+    x_dip = 0.6 + 0.4 * np.exp(-1.4 / 0.2) - 0.05
+    assert found["x_undershoot_5ua_mv"] == [pytest.approx(1e3 * (0.6 - x_dip), abs=0.5)]
+    assert found["x_undershoot_mv"] == [pytest.approx(0.0, abs=1e-6)]
+
+
 def test_wake_counts_reclamps(tmp_path, capsys):
     columns = wake_columns(level=5e-6)
     time = columns["time"]
