@@ -48,7 +48,7 @@ XHB4 NB HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 
 * feed of the detector
 XHP1 PF NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fifth of the core current, the feed
-XHP2 PF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ weak inversion: G and D come within 0.25 V of VDDA at ss_1v62_m40
+XHP2 PF PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ weak inversion: every copy saturates at 0.1 V
 XHP3 G PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ twice the feed: the feed itself plus the copy of D's pre-bias
 XHP4 D PF HV VDDA sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pre-biases D at a quarter of the feed, so it needs no charging before it acts
 XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PF low: the mirror kicks G up as HOLD rises, so the sink acts at once
@@ -56,15 +56,15 @@ XHP5 PF HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd
 * fold replica
 * Compare the replica's current at X's level with the feed, and give the sink only the
 * difference: the sink's gate is referred to VSS, so it turns off at any level of X.
-XHR0 RS HOLD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XHR1 D XS RS VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ four times the fold's density at 5 uA, which L 0.5 reads 1.7 n UT above L 1.75
-XHR2 D D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small: D must follow X within a few ns
+XHR0 RS HOLD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ drops under 2 mV at the replica's current
+XHR1 D XS RS VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ a quarter of the feed stops X 70 to 150 mV above its 5 uA level in DC, and 10 to 30 mV above it at wake, when the core runs high
+XHR2 D D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so D follows X within a few ns
 XHR3 G D VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:4, takes four times the replica's current from G
 
 * hold sink
-XHA1 G G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHA1 G G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the sink's diode
 XHA2 G HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the sink off outside the window
-XHA4 Y G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 12.5 times the feed; more overshoots X at ff_1v98_105, where the core runs high at wake
+XHA3 Y G VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 12.5 times the feed; more overshoots X at ff_1v98_105, where the core runs high at wake
 XHW X HOLD Y VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the hold off X as one
 XHWP X HOLD_B Y VDDA sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ passes X above HOLD less a threshold at ff
 
