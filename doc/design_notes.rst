@@ -82,6 +82,18 @@ Larger wakes lengthened
 Rejection through the hold's bias
    The supply budget missed its whole chain by 0.12 dB at 100 MHz (tests/test_budget.py), because VDDA's ripple reached VBP through the hold's switched node and the gate of its core-current copy. Grounding that copy's well instead cost 1.1 to 1.5 dB at 1 MHz (psrr). The switched node is now grounded outside the window, and the copy is four times smaller with its well on VDDA.
 
+Sink of the hold could not turn off
+   The first hold pulled X about 160 mV below its operating point at ff_1v98_105 (wake bench), because the gate of its sink device could not fall below X, which sits near 1.29 V there. The first replica also stopped X about 60 mV below its final value at tt_1v80_27, and only the drop across the hold's switch kept X up. The sink is now switched off by a current comparison at a gate referred to VSS: the replica's current, read from X through a switch of its own, is taken four times from the sink's diode feed, so the sink falls to zero at the replica's level whatever the level of X.
+
+Hold loop oscillated
+   When the replica read X through the sink's own switch, the switch's drop under 50 uA turned the sink off early, X came down in steps, and it was still 0.2 V high when the window ended, for 1.69 us at 5 uA at tt_1v80_27 (wake bench). The replica now has a transmission gate of its own that carries no sink current.
+
+Slow sensing node of the hold
+   X overshot 140 to 170 mV below its final value at tt_1v80_27 and ff_1v98_105 (wake bench), because the large drain of the first W 200 replica charged from zero while X fell at about 10 mV/ns. The replica is W 50 with a small diode at its drain, pre-biased at a quarter of the feed.
+
+Sink strength against the corners
+   A sink at 25 times the feed overshot X by 39 mV at ff_1v98_105, where the core runs high at wake, and half that left X 108 mV high at ss_1v62_m40 when the window ended (wake bench). The sink is 12.5 times the feed, and the 5 uA wake at ss_1v62_m40 takes about 1.5 us, because the mirror finishes the approach there.
+
 Calibrated mode
 ---------------
 
@@ -97,6 +109,9 @@ Trim steps blurred by the solver
 Leakage of the code logic
    With L = 0.15 um, the nine logic gates that stay powered raised the power-down current from 0.004 to 0.16 uA at ff_1v98_105 (supply). They are L = 0.5 um, and the figure is 0.009 uA.
 
+Miller switch off at wake
+   With the Miller switch an NMOS alone, the 100 uA wake took 0.50 us at ss_1v62_m40 against 0.44 us before the calibrated mode (wake bench). In power-down stage1 is held at VDDA, and an NMOS with its gate at VDDA is off there, so the first stage slewed with the compensation cut off until stage1 came down. A PMOS beside it, gated by the inverse signal, makes the switch a transmission gate, and the wake reads 0.439 us again. Removing the trim network, the CMP read-out or the feedback switches, each in turn on a copy, had left the 0.50 us unchanged.
+
 Internal CAL net joined the CAL pin
    The gated calibration signal inside the buffer was named cal, and ngspice folds case, so it was the CAL pin itself. With PD and CAL both high, the gate that should have held the switches in their normal state drove the pin against the bench's driver, and VDDA drew 47 uA at tt_1v80_27 and 74 uA at ff_1v98_105 (modes). The net is now cal_on, and the figure is 0.005 uA at ff_1v98_105. Every row with CAL low had passed, because the gate and the driver then agreed.
 
@@ -104,7 +119,7 @@ Overdrive in series with INP
    A source in series with the buffer's INP pin moves both gates in CAL, since the short switch ties the inverting gate to that pin, so it gives the comparator no overdrive. The cal_decision deck instead injects the pair's equivalent current at the first stage's folding node, scaled by the pair's transconductance measured in closed loop at the same corner.
 
 Calibrated chain spread at 100 uA
-   After the search, VOUT's error at 100 uA has a sigma of 0.62 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. In the 30 samples the two happen to be correlated, and the fold reads 0.42 %.
+   After the search, VOUT's error at 100 uA has a sigma of 0.621 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. In the 30 samples the two happen to be correlated, and the fold reads 0.42 %. Three attempts were recorded, each with ``signoff sim`` on a copy of the design. The design as it stands gives 0.621 %. Fold mains 1.5 times larger (twelve fingers a side) gave 0.467 % with the first hold of X, but with the present hold, tuned to the eight-finger fold, the 5 uA wake at ss_1v62_m40 took 3.23 us. The same fold with the hold's replica and sink scaled by 1.5 gave 1.97 us there, and lengthened the 100 uA wake from 0.290 to 0.328 us at tt_1v80_27 and from 0.246 to 0.277 us at ff_1v98_105. The fold was kept, so the row stands on signoff/pending. A larger fold needs a stronger hold of X that keeps both wakes.
 
 Model
 -----
