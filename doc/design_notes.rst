@@ -94,6 +94,9 @@ Slow sensing node of the hold
 Sink strength against the corners
    A sink at 25 times the feed overshot X by 39 mV at ff_1v98_105, where the core runs high at wake, and half that left X 108 mV high at ss_1v62_m40 when the window ended (wake bench). The sink is 12.5 times the feed, and the 5 uA wake at ss_1v62_m40 takes about 1.5 us, because the mirror finishes the approach there.
 
+Detector current in power-down with the input flowing
+   With 100 uA flowing into IIN during power-down, the weak sense clamp lets SENSE rise to 0.55 V at ss_1v62_105, which turned on the window's detector against the pull-up that parks its node high, and VDDA drew 2.02 uA (modes, run at the crossings by make corners). The supply bench had not shown it, because it powers down with zero input. An NMOS switch opened by PD now sits in series with the detector, and the figure is 0.005 uA there.
+
 Calibrated mode
 ---------------
 

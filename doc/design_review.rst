@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of AURIM went through two design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), and one of the plan for the drawn array and the model (findings 13 to 17). A review repair (R1 to R4) is a fault that was found by running the first cut on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
+The plan of AURIM went through three design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), one of the plan for the drawn array and the model (findings 13 to 17), and one of the plan for the wake at every input and the calibrated mode (findings 18 to 22). A review repair (R1 to R8) is a fault that was found by running a landed design on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
 
 The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic.
 
@@ -126,6 +126,30 @@ Findings and repairs
      - A p-tap strip in every unit, and the netlist wires each dummy as drawn.
      - reading
      - signoff run signoff/aurim_mirror.toml passes drc (the kit's KLayout deck and Magic's full rules) and lvs (131 devices and 6 ports).
+   * - 18
+     - The open-loop Miller buffer is too slow as a comparator: at 0.1 mV of overdrive, with the 0.8 pF Miller capacitor in, a decision takes about 0.1 ms at ss_1v62_m40.
+     - serious
+     - In CAL a transmission gate opens the Miller branch and an NMOS grounds its far node, and a diode switched in by CAL holds the first stage near its trip point while OUT is low (design notes, "Open Miller branch turned itself back on" and "First stage ran away in the low decision").
+     - reading
+     - cal_decision at every corner: the decision from the opposite side at 0.1 mV takes {dec_tt}, {dec_ss} and {dec_ff} us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 5 us. The overdrive is injected as the pair's equivalent current, because a source in series with INP moves both gates in CAL (design notes, "Overdrive in series with INP"). The search's logic and its mixed-signal run are not built yet (signoff/pending, calibration_logic).
+   * - 19
+     - Five magnitude bits cannot give both a step of 0.15 to 0.25 mV and a range of 6 mV at every corner, since the step follows absolute temperature, and a code found at -40 C leaves 62 % of the offset at 105 C.
+     - serious
+     - Seven bits in two's complement, OT6 the sign, from 64 unit sources of a fixed fraction of the tail, so that code -1 is one unit and the sign step never rests on 64 units matching 63. The README tells to search at power-on and after 20 K of temperature change.
+     - reading
+     - trim at every corner: the step reads {step_tt}, {step_ss} and {step_ff} mV and the range {range_tt}, {range_ss} and {range_ff} mV. The step at ss_1v62_m40 is 0.82 times that at ff_1v98_105, not 0.62, because the pair is not fully in weak inversion (gm/I of 16 to 20 per volt). The planted fault dac_sign fails trim_step_min at every corner.
+   * - 20
+     - A search interrupted by PD, or started in power-down, reads CMP low for every remaining bit, stores a code up to 6 mV from right and raises DONE.
+     - serious
+     - The macro gets RDY, which rises once the bias runs and the clamp has opened, and is latched until PD rises. CAL is gated by PD inside the buffer, and CMP and RDY are low in power-down. The logic's part (refusing START until RDY, aborting on PD, restoring the last good code) is not built yet.
+     - reading
+     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws {pdcal} uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's bench is listed on signoff/pending (calibration_logic).
+   * - 21
+     - The 5 uA wake did not close: SENSE charged from 0 V on 5 uA, X came down from VDDA on 2.3 uA, and VOUT settled 6.33 us after PD fell at ss_1v62_m40 and not at all within 16 us at ff_1v98_m40 and sf_1v62_m40.
+     - serious
+     - The clamp release is latched, SENSE is lifted to a unit replica's level after the release, and X is brought down from VDDA to a fold replica's level by a sink that a current comparison switches off, with the whole hold disconnected when the window ends (design notes, "Wake at every input").
+     - run
+     - wake_settling_low at every corner: {w5_tt}, {w5_ss} and {w5_ff} us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, and at the four crossings in the crossing-corner report. The wake deck prints X's undershoot below its final value, at most 0.5 mV at 5 uA at every corner and crossing. Before the fix the wake bench gave 6.33 us at ss_1v62_m40 with the array extracted, and CLAMP closed five times.
    * - R1
      - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
      - serious
@@ -150,6 +174,30 @@ Findings and repairs
      - The column "Checked by" above.
      - reading
      - None needed.
+   * - R5
+     - The 5 uA wake was printed for information only, and make corners wrote final_error_5ua_pct of -78.7 % and -69.3 % at ff_1v98_m40 and sf_1v62_m40 into the crossing-corner report without flagging it.
+     - serious
+     - Finding 21, and the row wake_settling_low.
+     - run
+     - As for finding 21.
+   * - R6
+     - make corners printed the figures at the crossings but judged only the rows of five benches, so a miss in a printed figure went unseen.
+     - serious
+     - make corners runs every bench that is not sampled, and its report opens with a table of every row of the configuration, own rows included, with met or missed at each crossing, then names each miss in a sentence. A row that holds at every corner and was not judged makes the report fail.
+     - reading
+     - tests/test_corners.py, and the crossing-corner report of the last make corners run.
+   * - R7
+     - The sign-off sampled ratio_mismatch at tt_1v80_27 only, while the ratio spread is wider at the extreme corners.
+     - moderate
+     - The own row ratio_mismatch_corners holds the same 30 seeds to 0.5 % at ss_1v62_m40 and ff_1v98_105.
+     - run
+     - ratio_mismatch_corners reads {rmc_ss} % and {rmc_ff} % at ss_1v62_m40 and ff_1v98_105 on the extracted array. The 0.485 % at ss_1v62_m40 that the review quotes was not seen in this project's runs with the sign-off's seeds.
+   * - R8
+     - The rejection curve dips to about 21 dB near 20 MHz at ss_1v62_m40, between the frequencies of the two rejection rows.
+     - moderate
+     - psrr prints the worst rejection from 1 to 100 MHz and its frequency, reported by the own row psrr_band_worst, so that a change that deepens the dip shows.
+     - run
+     - psrr_band_worst read 21.2 dB at 23.8 MHz at ss_1v62_m40 before the calibrated mode, and {band_tt}, {band_ss} and {band_ff} dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with its switches in.
    * - M1
      - The DC model is not independent of the transistors: its block benches run the same subcircuits at the chain's own node voltages, so its agreement shows the split into terms and the equations, not separate physics.
      - moderate

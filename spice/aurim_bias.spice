@@ -83,7 +83,8 @@ XC4 TMR VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF: the window closes 0
 * early end of the window
 * End the window as soon as a unit at SENSE carries about 27 uA's density. At large
 * inputs the mirror brings X down on its own, and the wake need not wait for the timer.
-XE1 EN SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ a unit's bottom
+XE1 EN_S SENSE VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ a unit's bottom
+XE5 EN PD_B EN_S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the detector in power-down, where the input still flows and lifts SENSE against the weak clamp
 XE2 EN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA at tt, a unit's share of about 27 uA
 XE4 EN PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keeps EN high in power-down, where XE2 is off
 XE3 TMR EN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the timer at once
