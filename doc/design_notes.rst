@@ -115,6 +115,9 @@ Leakage of the code logic
 Miller switch off at wake
    With the Miller switch an NMOS alone, the 100 uA wake took 0.50 us at ss_1v62_m40 against 0.44 us before the calibrated mode (wake bench). In power-down stage1 is held at VDDA, and an NMOS with its gate at VDDA is off there, so the first stage slewed with the compensation cut off until stage1 came down. A PMOS beside it, gated by the inverse signal, makes the switch a transmission gate, and the wake reads 0.439 us again. Removing the trim network, the CMP read-out or the feedback switches, each in turn on a copy, had left the 0.50 us unchanged.
 
+Miller switch carried the supply's ripple
+   With the calibrated mode's switches in, the worst rejection from 1 to 100 MHz at ss_1v62_m40 fell from 21.0 to 19.5 dB and the 100 MHz rejection from 36.8 to 30.8 dB (psrr, mirror extracted). Removing the trim network, the CMP read-out or the feedback switches on a copy changed little, and removing the Miller switch brought back 21.1 and 40.2 dB. Its NMOS gate came straight from VDDA, and its PMOS had its well on VDDA. The NMOS gate is now driven through about 95 kohm with 200 fF to VSS, and the PMOS well sits on stage1. The figures read 20.2 and 34.3 dB, and the wake, phase margin and decision time did not move.
+
 Internal CAL net joined the CAL pin
    The gated calibration signal inside the buffer was named cal, and ngspice folds case, so it was the CAL pin itself. With PD and CAL both high, the gate that should have held the switches in their normal state drove the pin against the bench's driver, and VDDA drew 47 uA at tt_1v80_27 and 74 uA at ff_1v98_105 (modes). The net is now cal_on, and the figure is 0.005 uA at ff_1v98_105. Every row with CAL low had passed, because the gate and the driver then agreed.
 

@@ -218,10 +218,14 @@ XMcal_inv_p cal_on cal_b VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=
 * calibration switches
 XMfeedback INN cal_b inn_gate VSS sky130_fd_pr__nfet_01v8 L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 130 ohm at ss, a quarter of the 600 ohm budget; L 0.3 keeps its leak low in CAL
 XMshort INP cal_on inn_gate VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, since it carries no current; L 0.5 for a low leak in normal mode
-XMmiller stage1 cal_b miller_switch VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ adds about 5 % to Rzero at ss
-XMmiller_p stage1 cal_on miller_switch VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts while stage1 sits near VDDA at wake, where the NMOS alone is off
+XMmiller stage1 miller_gate miller_switch VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ adds about 5 % to Rzero at ss
+XMmiller_p stage1 cal_on miller_switch stage1 sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts while stage1 sits near VDDA at wake, where the NMOS alone is off; its well on stage1 keeps VDDA off the branch
 * Ground the open Miller branch. Left floating, it follows OUT below VSS and turns the switch back on.
 XMmiller_hold miller_switch cal_on VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds the branch's node
+* Filter the Miller switch's gate. Driven straight from VDDA it couples the supply's ripple into
+* the compensation branch and costs about 6 dB of rejection at 100 MHz.
+XRmiller_gate cal_b miller_gate VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 95 kohm
+XCmiller_gate miller_gate VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, 8 MHz with the resistor; the switch opens 20 ns later in CAL
 
 * stage1 clamp in CAL
 * Hold stage1 near its trip point while OUT is low. Without it stage1 runs up to VDDA and the
