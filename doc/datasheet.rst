@@ -30,8 +30,20 @@ Pins
    * - VSS
      - ground
      -
+   * - CAL
+     - input, digital
+     - High opens the buffer's loop for the offset search. VOUT is not valid while CAL is high. Ignored while PD is high.
+   * - CMP
+     - output, digital
+     - High when the buffer's offset at the present code is positive. Low in power-down.
+   * - RDY
+     - output, digital
+     - High once the bias runs and the sense clamp has opened after PD fell. Low in power-down.
+   * - OT0 to OT6
+     - input, digital
+     - Offset-trim code in two's complement, OT6 the sign. Code 0 adds no trim current. Static outside a search.
 
-Instantiate the macro as ``Xaurim IIN VOUT PD VDDA VSS aurim`` after ``.include spice/aurim.spice``.
+Instantiate the macro as ``Xaurim IIN VOUT PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6 aurim`` after ``.include spice/aurim.spice``. Tie CAL low and OT to code 0 if the calibrated mode is not used. The README describes the calibrated mode. The curves and tables below come from the runs that the run table names, made before the wake at every input and the calibrated mode were added, and were not drawn again since. ``make datasheet`` draws them again.
 
 Operating conditions
 --------------------

@@ -243,13 +243,21 @@ Each spread below is split by device from a run at tt_1v80_27 over the same 30 f
      - Dominant device and share
      - Run
    * - Chain at 100 uA
-     - 1.13 %
-     - The buffer's offset (0.85 %), then the mirror ratio (0.41 %) and the fold (0.31 %).
+     - 1.20 %
+     - The buffer's offset (0.92 %), then the fold (0.42 %) and the mirror ratio (0.32 %).
      - chain_mc, mirror extracted
    * - Chain at 10 uA
-     - 8.7 %
-     - The buffer's offset (8.5 %), because 1.7 mV is 8.5 % of 20 mV.
+     - 9.3 %
+     - The buffer's offset, because 1.8 mV is about 9 % of 21.5 mV.
      - chain_mc, mirror extracted
+   * - Chain at 100 uA after the search
+     - 0.621 %
+     - The fold (0.42 %) and the mirror ratio (0.32 %), which happen to be correlated in these samples. The residual offset adds 0.025 %.
+     - cal_search and chain_mc, mirror extracted
+   * - Chain at 10 uA after the search
+     - 0.79 %
+     - The same gain spread, and the residual offset of 0.045 mV (0.2 % of 21.5 mV).
+     - cal_search, mirror extracted
    * - Mirror ratio
      - 0.371 %
      - The bottoms, W 12 L 3 (0.360 % alone, 94 % of the variance). The cascodes alone give 0.035 %.

@@ -133,7 +133,7 @@ make test
 | `make drc`, `make lvs` | runs signoff's DRC or LVS on the drawn array |
 | `make extract` | writes the extracted array to build/extracted/aurim_mirror.spice |
 | `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
-| `make corners` | runs the front end at the four crossing corners, outside CI, and writes doc/corners.rst |
+| `make corners` | runs every bench that is not sampled at the four crossing corners, outside CI, and writes doc/corners.rst with every row judged met or missed at each crossing |
 | `make linearity` | sweeps the model against the transistors from 5 to 200 uA at the three corners into build/linearity, outside CI |
 | `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first) |
 | `make test` | runs the unit tests, then `make signoff` |
@@ -147,5 +147,5 @@ make test
 
 - doc/design_review.rst holds the design review of the plan, each case with the run that covers it.
 - doc/design_notes.rst holds the design failures met so far, each with its cause and fix.
-- doc/corners.rst holds the figures of the last `make corners` run at the crossing corners.
+- doc/corners.rst holds the rows and figures of the last `make corners` run at the crossing corners.
 - doc/datasheet.rst is the datasheet for integrating the macro, with its curves and tables in doc/datasheet.
