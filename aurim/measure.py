@@ -48,6 +48,16 @@ def _samples(name, values, length=None, dtype=float, minimum=2):
     return array
 
 
+def _band(freq, f_low, f_high):
+    f_low = _number("f_low", f_low)
+    f_high = _number("f_high", f_high)
+    if not f_low < f_high:
+        raise ValueError(f"f_low ({f_low}) must be below f_high ({f_high})")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise ValueError(f"band {f_low} .. {f_high} Hz is outside the data {freq[0]} .. {freq[-1]} Hz")
+    return f_low, f_high
+
+
 def _increasing(name, values, minimum=2):
     array = _samples(name, values, minimum=minimum)
     bad = np.flatnonzero(np.diff(array) <= 0)
@@ -197,12 +207,7 @@ def integrated_noise(freq, density, f_low, f_high):
     density = _samples("density", density, length=freq.size)
     if np.any(density < 0):
         raise ValueError(f"density is negative at index {np.flatnonzero(density < 0)[0]}")
-    f_low = _number("f_low", f_low)
-    f_high = _number("f_high", f_high)
-    if not f_low < f_high:
-        raise ValueError(f"f_low ({f_low}) must be below f_high ({f_high})")
-    if f_low < freq[0] or f_high > freq[-1]:
-        raise ValueError(f"band {f_low} .. {f_high} Hz is outside the data {freq[0]} .. {freq[-1]} Hz")
+    f_low, f_high = _band(freq, f_low, f_high)
 
     # Integrate power with the band edges interpolated
     power = density**2
@@ -248,12 +253,7 @@ def band_minimum(freq, values, f_low, f_high):
     if freq[0] <= 0:
         raise ValueError(f"freq must be positive, starts at {freq[0]}")
     values = _samples("values", values, length=freq.size)
-    f_low = _number("f_low", f_low)
-    f_high = _number("f_high", f_high)
-    if not f_low < f_high:
-        raise ValueError(f"f_low ({f_low}) must be below f_high ({f_high})")
-    if f_low < freq[0] or f_high > freq[-1]:
-        raise ValueError(f"band {f_low} .. {f_high} Hz is outside the data {freq[0]} .. {freq[-1]} Hz")
+    f_low, f_high = _band(freq, f_low, f_high)
 
     # Search the points inside and the interpolated edges
     inside = (freq > f_low) & (freq < f_high)
