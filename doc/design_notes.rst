@@ -125,7 +125,7 @@ Overdrive in series with INP
    A source in series with the buffer's INP pin moves both gates in CAL, since the short switch ties the inverting gate to that pin, so it gives the comparator no overdrive. The cal_decision deck instead injects the pair's equivalent current at the first stage's folding node, scaled by the pair's transconductance measured in closed loop at the same corner.
 
 Calibrated chain spread at 100 uA
-   After the search, VOUT's error at 100 uA has a sigma of 0.621 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. In the 30 samples the two happen to be correlated, and the fold reads 0.42 %. Three attempts were recorded, each with ``signoff sim`` on a copy of the design. The design as it stands gives 0.621 %. Fold mains 1.5 times larger (twelve fingers a side) gave 0.467 % with the first hold of X, but with the present hold, tuned to the eight-finger fold, the 5 uA wake at ss_1v62_m40 took 3.23 us. The same fold with the hold's replica and sink scaled by 1.5 gave 1.97 us there, and lengthened the 100 uA wake from 0.290 to 0.328 us at tt_1v80_27 and from 0.246 to 0.277 us at ff_1v98_105. The fold was kept, so the row stands on signoff/pending. A larger fold needs a stronger hold of X that keeps both wakes.
+   After the search, VOUT's error at 100 uA had a sigma of 0.621 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves about 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. Three attempts were recorded, each with ``signoff sim`` on a copy of the design. Fold mains 1.5 times larger (twelve fingers a side) gave 0.467 % with the first hold of X, but with the present hold, tuned to the eight-finger fold, the 5 uA wake at ss_1v62_m40 took 3.23 us. The same fold with the hold's replica and sink scaled by 1.5 gave 1.97 us there, and lengthened the 100 uA wake from 0.290 to 0.328 us at tt_1v80_27 and from 0.246 to 0.277 us at ff_1v98_105. The fold was kept. After the Miller switch and the detector were mended, the same seeds gave 0.587 % (the sign-off run of .ci/run), although neither change touches the mirror or the fold: the ratio spread of the same 30 samples moved from 0.316 to 0.379 % between the two runs as well. The 30-sample figures therefore move by about a tenth with changes elsewhere in the netlist, which suggests that each device's draw follows its place in the netlist. That was not checked further. With 0.51 % expected from the 300-sample spreads, the row holds with little margin.
 
 Model
 -----

@@ -131,25 +131,25 @@ Findings and repairs
      - serious
      - In CAL a transmission gate opens the Miller branch and an NMOS grounds its far node, and a diode switched in by CAL holds the first stage near its trip point while OUT is low (design notes, "Open Miller branch turned itself back on" and "First stage ran away in the low decision").
      - reading
-     - cal_decision at every corner: the decision from the opposite side at 0.1 mV takes {dec_tt}, {dec_ss} and {dec_ff} us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 5 us. The overdrive is injected as the pair's equivalent current, because a source in series with INP moves both gates in CAL (design notes, "Overdrive in series with INP"). The search's logic and its mixed-signal run are not built yet (signoff/pending, calibration_logic).
+     - cal_decision at every corner: the decision from the opposite side at 0.1 mV takes 1.69, 2.24 and 0.99 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 5 us. The overdrive is injected as the pair's equivalent current, because a source in series with INP moves both gates in CAL (design notes, "Overdrive in series with INP"). The search's logic and its mixed-signal run are not built yet (signoff/pending, calibration_logic).
    * - 19
      - Five magnitude bits cannot give both a step of 0.15 to 0.25 mV and a range of 6 mV at every corner, since the step follows absolute temperature, and a code found at -40 C leaves 62 % of the offset at 105 C.
      - serious
      - Seven bits in two's complement, OT6 the sign, from 64 unit sources of a fixed fraction of the tail, so that code -1 is one unit and the sign step never rests on 64 units matching 63. The README tells to search at power-on and after 20 K of temperature change.
      - reading
-     - trim at every corner: the step reads {step_tt}, {step_ss} and {step_ff} mV and the range {range_tt}, {range_ss} and {range_ff} mV. The step at ss_1v62_m40 is 0.82 times that at ff_1v98_105, not 0.62, because the pair is not fully in weak inversion (gm/I of 16 to 20 per volt). The planted fault dac_sign fails trim_step_min at every corner.
+     - trim at every corner: the step reads 0.159, 0.141 and 0.172 mV and the range 10.06, 8.92 and 10.87 mV. The step at ss_1v62_m40 is 0.82 times that at ff_1v98_105, not 0.62, because the pair is not fully in weak inversion (gm/I of 16 to 20 per volt). The planted fault dac_sign fails trim_step_min at every corner.
    * - 20
      - A search interrupted by PD, or started in power-down, reads CMP low for every remaining bit, stores a code up to 6 mV from right and raises DONE.
      - serious
      - The macro gets RDY, which rises once the bias runs and the clamp has opened, and is latched until PD rises. CAL is gated by PD inside the buffer, and CMP and RDY are low in power-down. The logic's part (refusing START until RDY, aborting on PD, restoring the last good code) is not built yet.
      - reading
-     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws {pdcal} uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's bench is listed on signoff/pending (calibration_logic).
+     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws 0.0069 uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's bench is listed on signoff/pending (calibration_logic).
    * - 21
      - The 5 uA wake did not close: SENSE charged from 0 V on 5 uA, X came down from VDDA on 2.3 uA, and VOUT settled 6.33 us after PD fell at ss_1v62_m40 and not at all within 16 us at ff_1v98_m40 and sf_1v62_m40.
      - serious
      - The clamp release is latched, SENSE is lifted to a unit replica's level after the release, and X is brought down from VDDA to a fold replica's level by a sink that a current comparison switches off, with the whole hold disconnected when the window ends (design notes, "Wake at every input").
      - run
-     - wake_settling_low at every corner: {w5_tt}, {w5_ss} and {w5_ff} us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, and at the four crossings in the crossing-corner report. The wake deck prints X's undershoot below its final value, at most 0.5 mV at 5 uA at every corner and crossing. Before the fix the wake bench gave 6.33 us at ss_1v62_m40 with the array extracted, and CLAMP closed five times.
+     - wake_settling_low at every corner: 1.03, 1.56 and 1.01 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, and at the four crossings in the crossing-corner report. The wake deck prints X's undershoot below its final value, at most 0.5 mV at 5 uA at every corner and crossing. Before the fix the wake bench gave 6.33 us at ss_1v62_m40 with the array extracted, and CLAMP closed five times.
    * - R1
      - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
      - serious
@@ -191,13 +191,13 @@ Findings and repairs
      - moderate
      - The own row ratio_mismatch_corners holds the same 30 seeds to 0.5 % at ss_1v62_m40 and ff_1v98_105.
      - run
-     - ratio_mismatch_corners reads {rmc_ss} % and {rmc_ff} % at ss_1v62_m40 and ff_1v98_105 on the extracted array. The 0.485 % at ss_1v62_m40 that the review quotes was not seen in this project's runs with the sign-off's seeds.
+     - ratio_mismatch_corners reads 0.442 % and 0.323 % at ss_1v62_m40 and ff_1v98_105 on the extracted array. The 0.485 % at ss_1v62_m40 that the review quotes was not seen in this project's runs with the sign-off's seeds, which read 0.343 % before this change and 0.442 % after it, with the mirror unchanged.
    * - R8
      - The rejection curve dips to about 21 dB near 20 MHz at ss_1v62_m40, between the frequencies of the two rejection rows.
      - moderate
      - psrr prints the worst rejection from 1 to 100 MHz and its frequency, reported by the own row psrr_band_worst, so that a change that deepens the dip shows.
      - run
-     - psrr_band_worst read 21.2 dB at 23.8 MHz at ss_1v62_m40 before the calibrated mode, and {band_tt}, {band_ss} and {band_ff} dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with its switches in.
+     - psrr_band_worst read 21.2 dB at ss_1v62_m40 on the landed design before the calibrated mode, and 25.8, 20.2 and 29.8 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with its switches in. The Miller switch first took ss_1v62_m40 to 19.5 dB, and its gate is now filtered (design notes, "Miller switch carried the supply's ripple"). A copy without the Miller switch gave 21.1 dB, so the 0.8 dB left at ss_1v62_m40 comes with the switch itself.
    * - M1
      - The DC model is not independent of the transistors: its block benches run the same subcircuits at the chain's own node voltages, so its agreement shows the split into terms and the equations, not separate physics.
      - moderate
@@ -243,20 +243,20 @@ Each spread below is split by device from a run at tt_1v80_27 over the same 30 f
      - Dominant device and share
      - Run
    * - Chain at 100 uA
-     - 1.20 %
-     - The buffer's offset (0.92 %), then the fold (0.42 %) and the mirror ratio (0.32 %).
+     - 0.96 %
+     - The buffer's offset (0.80 %), then the fold (0.44 %) and the mirror ratio (0.38 %).
      - chain_mc, mirror extracted
    * - Chain at 10 uA
-     - 9.3 %
-     - The buffer's offset, because 1.8 mV is about 9 % of 21.5 mV.
+     - 8.0 %
+     - The buffer's offset, because 1.6 mV is about 8 % of 21.5 mV.
      - chain_mc, mirror extracted
    * - Chain at 100 uA after the search
-     - 0.621 %
-     - The fold (0.42 %) and the mirror ratio (0.32 %), which happen to be correlated in these samples. The residual offset adds 0.025 %.
+     - 0.587 %
+     - The fold (0.44 %) and the mirror ratio (0.38 %). The residual offset adds about 0.03 %.
      - cal_search and chain_mc, mirror extracted
    * - Chain at 10 uA after the search
-     - 0.79 %
-     - The same gain spread, and the residual offset of 0.045 mV (0.2 % of 21.5 mV).
+     - 0.77 %
+     - The same gain spread, and the residual offset of 0.050 mV (0.23 % of 21.5 mV).
      - cal_search, mirror extracted
    * - Mirror ratio
      - 0.371 %

@@ -50,45 +50,45 @@ The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clea
 | output error at 100 uA | within 2 % | 0.185 % | -0.060 % | 0.314 % |
 | transresistance at 100 uA | 1.96 to 2.04 kohm | 2.0034 kohm |  |  |
 | output error at 5 and 10 uA, worst | within 5 % | 0.42 % | 0.37 % | 0.51 % |
-| ratio sigma/mean at 100 uA | 0.5 % or less | 0.316 % |  |  |
-| ratio sigma/mean at the extreme corners (own row) | 0.5 % or less |  | 0.367 % | 0.270 % |
+| ratio sigma/mean at 100 uA | 0.5 % or less | 0.379 % |  |  |
+| ratio sigma/mean at the extreme corners (own row) | 0.5 % or less |  | 0.442 % | 0.323 % |
 | ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.057 % | 0.016 % | 0.079 % |
-| VDDA rejection at 1 MHz | 40 dB or more | 51.7 dB | 47.7 dB | 53.3 dB |
-| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 31.9 dB | 30.8 dB | 29.9 dB |
-| worst VDDA rejection from 1 to 100 MHz (reported) | none | 25.8 dB | 19.5 dB | 28.7 dB |
-| wake settling to 1 % at 100 uA | 2 us or less | 0.290 us | 0.439 us | 0.246 us |
-| wake settling to 1 % at 5 uA (own row) | 2 us or less | 1.03 us | 1.58 us | 1.01 us |
-| power-down current | 2 uA or less |  |  | 0.0099 uA |
-| power-down current with CAL high (own row) | 2 uA or less |  |  | 0.0510 uA |
+| VDDA rejection at 1 MHz | 40 dB or more | 51.5 dB | 47.6 dB | 53.2 dB |
+| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 38.3 dB | 34.3 dB | 39.0 dB |
+| worst VDDA rejection from 1 to 100 MHz (reported) | none | 25.8 dB | 20.2 dB | 29.8 dB |
+| wake settling to 1 % at 100 uA | 2 us or less | 0.289 us | 0.439 us | 0.248 us |
+| wake settling to 1 % at 5 uA (own row) | 2 us or less | 1.03 us | 1.56 us | 1.01 us |
+| power-down current | 2 uA or less |  |  | 0.0098 uA |
+| power-down current with CAL high (own row) | 2 uA or less |  |  | 0.0069 uA |
 | quiescent current | 200 uA or less | 133 uA |  |  |
 | output noise, 1 kHz to 1 MHz (stretch) | 100 uV or less | 50.8 uV | 53.1 uV | 47.1 uV |
 | buffer phase margin, worst of three levels | 45 degrees or more | 65.3 deg | 67.3 deg | 59.5 deg |
-| margin move under 2 mV at INP | 1 degree or less | 0.01 deg | 0.31 deg | 0.05 deg |
-| bias start-up, worst of PD step and two ramps | 5 us or less | 0.45 us | 0.58 us | 0.34 us |
+| margin move under 2 mV at INP | 1 degree or less | 0.01 deg | 0.27 deg | 0.04 deg |
+| bias start-up, worst of PD step and two ramps | 5 us or less | 0.45 us | 0.57 us | 0.33 us |
 | trim step, smallest (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
-| trim step, largest (own row) | 0.25 mV or less | 0.161 mV | 0.142 mV | 0.173 mV |
+| trim step, largest (own row) | 0.25 mV or less | 0.160 mV | 0.142 mV | 0.173 mV |
 | trim range, smaller end (own row) | 6 mV or more | 10.06 mV | 8.92 mV | 10.87 mV |
-| CMP decision at 0.1 mV from the opposite side (own row) | 5 us or less | 1.69 us | 2.21 us | 0.98 us |
-| VOUT within 1 % after CAL falls, 100 uA (own row) | 2 us or less | 0.36 us | 0.55 us | 0.24 us |
+| CMP decision at 0.1 mV from the opposite side (own row) | 5 us or less | 1.69 us | 2.24 us | 0.99 us |
+| VOUT within 1 % after CAL falls, 100 uA (own row) | 2 us or less | 0.37 us | 0.57 us | 0.24 us |
 | CMP in power-down with CAL high (own row) | 0.18 V or less | 1.2e-08 V | 9.1e-09 V | 3.3e-08 V |
 | RDY in power-down with CAL high (own row) | 0.18 V or less | 5.5e-09 V | 3.6e-09 V | 2.1e-08 V |
-| VOUT 1.9 us after PD rises during CAL (own row) | 5 mV or less | -1.9e-05 mV | -1.5e-05 mV | -2.8e-05 mV |
-| buffer offset sigma (reported, target 0.7 mV) | none | 1.84 mV |  |  |
-| residual offset sigma after the search (own row) | 0.15 mV or less | 0.045 mV |  |  |
-| calibrated chain error sigma at 100 uA (own row) | 0.6 % or less | 0.621 % |  |  |
-| calibrated chain error sigma at 10 uA (own row) | 1.5 % or less | 0.79 % |  |  |
-| chain error sigma at 100 uA, untrimmed (stretch) | 0.7 % or less | 1.20 % |  |  |
-| chain error sigma at 10 uA, untrimmed (stretch) | 4 % or less | 9.3 % |  |  |
-| fold ratio sigma/mean (stretch) | 0.4 % or less | 0.415 % |  |  |
-| load resistor sigma/mean (reported) | none | 0.94 % |  |  |
+| VOUT 1.9 us after PD rises during CAL (own row) | 5 mV or less | -1.9e-05 mV | -1.5e-05 mV | -2.7e-05 mV |
+| buffer offset sigma (reported, target 0.7 mV) | none | 1.61 mV |  |  |
+| residual offset sigma after the search (own row) | 0.15 mV or less | 0.050 mV |  |  |
+| calibrated chain error sigma at 100 uA (own row) | 0.6 % or less | 0.587 % |  |  |
+| calibrated chain error sigma at 10 uA (own row) | 1.5 % or less | 0.77 % |  |  |
+| chain error sigma at 100 uA, untrimmed (stretch) | 0.7 % or less | 0.96 % |  |  |
+| chain error sigma at 10 uA, untrimmed (stretch) | 4 % or less | 8.0 % |  |  |
+| fold ratio sigma/mean (stretch) | 0.4 % or less | 0.440 % |  |  |
+| load resistor sigma/mean (reported) | none | 1.17 % |  |  |
 | model slope against transistors at 100 uA | within 0.3 % | 0.003 % | 0.022 % | 0.054 % |
 | model's mirror, fold and buffer terms against their own measurements, worst | within 0.03 % | -0.0004 % | 0.0029 % | -0.0083 % |
-| model against transistors at 5 and 10 uA, worst | within 0.1 % | 0.020 % | 0.011 % | 0.026 % |
+| model against transistors at 5 and 10 uA, worst | within 0.1 % | 0.021 % | 0.011 % | 0.026 % |
 | model's own slope error at 100 uA | within 1 % | 0.078 % | -0.071 % | 0.259 % |
 | budget's noise against its whole chain | within 1 % | 0.031 % | 0.046 % | 0.027 % |
-| budget's rejection against its whole chain at 1 MHz | within 0.5 dB | -0.0088 dB | -0.0157 dB | 0.0009 dB |
+| budget's rejection against its whole chain at 1 MHz | within 0.5 dB | -0.0088 dB | -0.0158 dB | 0.0009 dB |
 
-The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread stays out of them. Before trim they miss their targets because of the buffer's offset, which sizing cut from 2.89 to about 1.8 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). After the search the residual offset is 0.045 mV, and the chain at 100 uA is left with the mirror's and the fold's gain spread. It reads 0.621 % in these 30 samples against its 0.6 % target and stands on signoff/pending with three recorded attempts (doc/design_notes.rst, "Calibrated chain spread at 100 uA"). Over 300 samples of chain_mc, run outside CI, the mirror and the fold give 0.33 % and 0.38 %. The gain spread is a single factor that the controller can take out with a one-point correction from its ADC codes.
+The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread stays out of them. Before trim they miss their targets because of the buffer's offset, which sizing cut from 2.89 to about 1.6 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). After the search the residual offset is 0.050 mV, and the chain at 100 uA is left with the mirror's and the fold's gain spread, 0.587 % against its 0.6 % target. That margin is thin, and the 30-sample figure moved between 0.587 and 0.621 % with changes elsewhere in the netlist (doc/design_notes.rst, "Calibrated chain spread at 100 uA"). Over 300 samples of chain_mc, run outside CI, the mirror and the fold give 0.33 % and 0.38 %. The gain spread is a single factor that the controller can take out with a one-point correction from its ADC codes.
 
 ## Mirror array
 
