@@ -5,23 +5,9 @@ import pytest
 
 from aurim import post
 
+from .printed import figures, write
+
 RATIO = 2.15
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found.setdefault(name, []).append(float(value))
-    return found
 
 
 def transfer_columns(gain_error=0.0, low_end_error=0.0):

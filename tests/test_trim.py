@@ -5,22 +5,18 @@ import pytest
 
 from aurim import trim
 
+from . import printed
+
 CODES = np.arange(-64, 64)
 
 
 def write(path, code, offset, vcasn=0.77):
-    lines = [" code offset_mv vcasn"]
-    lines += [f" {c:.10e} {o:.10e} {vcasn:.10e}" for c, o in zip(code, offset)]
-    path.write_text("\n".join(lines) + "\n")
+    printed.write(path, {"code": np.asarray(code, dtype=float), "offset_mv": np.asarray(offset, dtype=float),
+                         "vcasn": np.full(len(code), vcasn)})
 
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return {name: values[-1] for name, values in printed.figures(text).items()}
 
 
 def ramp(step=0.16, zero=-0.03, bow=0.0):
