@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stabili
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient trim search test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
+.PHONY: all venv netlist bench blocks mc wake gradient trim search logic test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
 
 all: netlist
 
@@ -57,6 +57,10 @@ trim: venv netlist layout
 # run the offset search on the 30 fixed-seed samples at tt_1v80_27
 search: venv netlist layout
 	$(SIM) cal_search --corner tt_1v80_27 --samples 30
+
+# run the offset search's logic in its Icarus testbench, in build/logic
+logic:
+	python3 -m aurim.logic
 
 # the test command: unit tests, then the whole sign-off
 test: pytest signoff

@@ -106,7 +106,7 @@ In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % 
 
 ## Setup and tests
 
-AURIM needs ngspice, Magic, netgen, the sky130A PDK under `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` (default /opt/eda/bin/python3) to draw the array, Python 3 with venv, and the sign-off command `signoff`. signoff is a tool that this project needs: it judges every figure against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off. A line reading SIGNOFF OPEN means that everything that failed is on signoff/pending.
+AURIM needs ngspice, Icarus Verilog (iverilog and vvp), Magic, netgen, the sky130A PDK under `$PDK_ROOT`, a Python with KLayout's module at `$PYTHON_EXE` (default /opt/eda/bin/python3) to draw the array, Python 3 with venv, and the sign-off command `signoff`. signoff is a tool that this project needs: it judges every figure against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off. A line reading SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Two commands do everything, including the set-up of build/venv from requirements.txt:
 
@@ -127,6 +127,7 @@ make test
 | `make wake` | steps PD low at 100, 5 and 200 uA and prints the settling times and peaks |
 | `make trim CORNER=...` | runs the trim's 128 codes, the comparator's decision time and the mode changes with CAL at one corner |
 | `make search` | runs the offset search on the 30 fixed-seed mismatch samples at tt_1v80_27 and prints the residual offset and the calibrated chain's error |
+| `make logic` | runs the offset search's logic, aurim_cal, in its Icarus testbench against a behavioural macro and prints logic_failures and logic_cases |
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
 | `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
