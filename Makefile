@@ -15,7 +15,7 @@ BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stabili
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient trim search logic test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
+.PHONY: all venv netlist bench blocks mc wake gradient trim search logic cosim calibrate test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
 
 all: netlist
 
@@ -62,13 +62,22 @@ search: venv netlist layout
 logic:
 	python3 -m aurim.logic
 
+# compile the search logic for the mixed-signal bench's d_cosim, every time, so that a patched RTL is never stale
+cosim:
+	@mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/aurim_cal_cosim.vvp benches/lib/aurim_cal_cosim.sv rtl/aurim_cal.sv
+
+# run the search with its logic on the transistors at one corner and print its code and residual offset
+calibrate: venv netlist layout cosim
+	$(SIM) cal_mixed --corner $(CORNER)
+
 # the test command: unit tests, then the whole sign-off
 test: pytest signoff
 
-pytest: venv netlist layout
+pytest: venv netlist layout cosim
 	python3 -m pytest -q tests
 
-signoff: venv netlist layout
+signoff: venv netlist layout cosim
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \

@@ -14,6 +14,9 @@ LOW_END_TOLERANCE_PCT = 5.0
 # half the bias current at ss_1v62_m40, where the core gives 7.1 uA
 BIAS_FLOOR_A = 3.5e-6
 
+# ngspice's line when the d_cosim model finds no matching compiled logic
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator input counts"
+
 # mirror VDS, and VDS - VDSAT of the fold and the buffer's tail
 MIRROR_VDS = ("ref_bottom_vds", "ref_cascode_vds", "out_bottom_vds", "out_cascode_vds")
 MARGINS = ("fold_diode_margin", "fold_output_margin", "fold_cascode_margin", "tail_margin")
@@ -255,7 +258,33 @@ def cal_decision(folder):
     say("exit_settle_5ua_us", exit_settling(folder, "5ua") * 1e6)
 
 
-BENCHES = {"transfer": transfer, "wake": wake, "startup": startup, "psrr": psrr, "cal_decision": cal_decision}
+def cal_mixed(folder):
+    """Refuse a run whose logic never ran, then print when the search began and the longest bit."""
+    log = (folder / "run.log").read_text(errors="replace")
+    if COSIM_MISMATCH in log:
+        raise SystemExit(f"the logic was not loaded ({COSIM_MISMATCH!r} in run.log), so its outputs stayed at 0")
+    data = wrdata.read(folder / "cal_mixed.dat", ["time", "v(start)", "v(busy)", "v(done)", "v(cal)"])
+    time = data["time"]
+    half = float(np.max(data["v(start)"])) / 2
+    start = crossing_after(time, data["v(start)"], half, 0.0, True)
+    busy = crossing_after(time, data["v(busy)"], half, 0.0, True)
+    if start is None or busy is None or busy < start:
+        raise SystemExit("BUSY never rose after START, so the logic took no search")
+    say("busy_delay_us", (busy - start) * 1e6)
+    calibrating = time[data["v(cal)"] > half]
+    if not calibrating.size:
+        raise SystemExit("CAL never rose during the search")
+    say("cal_high_us", (float(calibrating[-1]) - float(calibrating[0])) * 1e6)
+
+
+BENCHES = {
+    "transfer": transfer,
+    "wake": wake,
+    "startup": startup,
+    "psrr": psrr,
+    "cal_decision": cal_decision,
+    "cal_mixed": cal_mixed,
+}
 
 
 def main(argv):

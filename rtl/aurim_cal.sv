@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module aurim_cal #(
-    parameter BIT_CLOCKS = 40,
-    parameter ENTRY_CLOCKS = 20,
-    parameter EXIT_CLOCKS = 20
+    parameter BIT_CLOCKS = 10,
+    parameter ENTRY_CLOCKS = 4,
+    parameter EXIT_CLOCKS = 4
 ) (
     input  logic       CLK,
     input  logic       RST_N,

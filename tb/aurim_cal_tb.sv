@@ -4,15 +4,22 @@
 module aurim_cal_tb;
 
   // search timing
-  localparam int BIT_CLOCKS = 40;
-  localparam int ENTRY_CLOCKS = 20;
-  localparam int EXIT_CLOCKS = 20;
+  localparam int BIT_CLOCKS = 10;
+  localparam int ENTRY_CLOCKS = 4;
+  localparam int EXIT_CLOCKS = 4;
   localparam int CAL_CLOCKS = ENTRY_CLOCKS + 7 * BIT_CLOCKS;
   localparam int SEARCH_CLOCKS = CAL_CLOCKS + EXIT_CLOCKS;
-  localparam real CLOCK_NS = 100.0;
+  localparam real CLOCK_NS = 500.0;
+
+  // clocks at which a search is disturbed
+  localparam int ENTRY_AT = ENTRY_CLOCKS / 2;
+  localparam int BIT3_AT = ENTRY_CLOCKS + 4 * BIT_CLOCKS - BIT_CLOCKS / 2;
+  localparam int BIT0_AT = CAL_CLOCKS - BIT_CLOCKS / 2;
+  localparam int EXIT_AT = CAL_CLOCKS + EXIT_CLOCKS / 2;
+  localparam int MIDDLE_AT = SEARCH_CLOCKS / 2;
 
   // macro
-  // CMP passes two synchroniser stages, so it must settle within 38 of a bit's 40 clocks.
+  // CMP passes two synchroniser stages, so it must settle within 8 of a bit's 10 clocks.
   // The decision time of 3.75 us leaves half a clock, so a window one clock short fails.
   localparam real DECISION_NS = 3750.0;
   localparam real READY_NS = 1000.0;
@@ -316,13 +323,13 @@ module aurim_cal_tb;
 
     // START during a search
     begin_case("START during the entry wait");
-    search(1.3, 10, 1'b0, code);
+    search(1.3, ENTRY_AT, 1'b0, code);
     begin_case("START during bit 3");
-    search(-2.2, ENTRY_CLOCKS + 4 * BIT_CLOCKS - 20, 1'b0, code);
+    search(-2.2, BIT3_AT, 1'b0, code);
     begin_case("START during the exit wait");
-    search(4.4, CAL_CLOCKS + 10, 1'b0, code);
+    search(4.4, EXIT_AT, 1'b0, code);
     begin_case("START held high past the end of a search");
-    search(-0.7, 150, 1'b1, code);
+    search(-0.7, MIDDLE_AT, 1'b1, code);
     watch_idle(100, code, 1'b1, "START still high");
     START = 1'b0;
     clocks(2);
@@ -355,17 +362,17 @@ module aurim_cal_tb;
 
     // interrupted searches
     begin_case("PD during the entry wait");
-    interrupt(good_offset(0), 10, 1'b1);
+    interrupt(good_offset(0), ENTRY_AT, 1'b1);
     begin_case("PD during bit 3");
-    interrupt(good_offset(1), ENTRY_CLOCKS + 4 * BIT_CLOCKS - 20, 1'b1);
+    interrupt(good_offset(1), BIT3_AT, 1'b1);
     begin_case("PD during bit 0");
-    interrupt(good_offset(2), CAL_CLOCKS - 20, 1'b1);
+    interrupt(good_offset(2), BIT0_AT, 1'b1);
     begin_case("PD during the exit wait");
-    interrupt(good_offset(3), CAL_CLOCKS + 5, 1'b1);
+    interrupt(good_offset(3), EXIT_AT, 1'b1);
     begin_case("RDY falling during bit 3");
-    interrupt(good_offset(3), ENTRY_CLOCKS + 4 * BIT_CLOCKS - 20, 1'b0);
+    interrupt(good_offset(3), BIT3_AT, 1'b0);
     begin_case("RDY falling during the exit wait");
-    interrupt(good_offset(0), CAL_CLOCKS + 5, 1'b0);
+    interrupt(good_offset(0), EXIT_AT, 1'b0);
 
     // code across a power-down
     begin_case("code held across a power-down");
@@ -389,7 +396,7 @@ module aurim_cal_tb;
     begin_case("reset in the middle of a search");
     clocks(4);
     begin_search(INTERRUPTED_MV, started);
-    clocks(150);
+    clocks(MIDDLE_AT);
     #20 RST_N = 1'b0;
     #1 watch_idle(1, 0, 1'b0, "at once in reset");
     clocks(3);

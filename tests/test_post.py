@@ -349,3 +349,37 @@ def test_decision_refuses_garbled_file(tmp_path):
     (tmp_path / "decision_rise.dat").write_text(" time v(cmp) v(vdda)\n 0 1.62\n")
     with pytest.raises(ValueError, match="decision_rise.dat"):
         post.cal_decision(tmp_path)
+
+
+# Search with its logic
+
+def search_columns(busy_rises=True):
+    time = np.linspace(0.0, 44e-6, 4401)
+    start = np.where((time > 3e-6) & (time < 3.5e-6), 1.8, 0.0)
+    busy = np.where((time > 3.25e-6) & (time < 42.2e-6), 1.8, 0.0) if busy_rises else 0.0 * time
+    cal = np.where((time > 3.25e-6) & (time < 40.2e-6), 1.8, 0.0) if busy_rises else 0.0 * time
+    done = np.where(time > 42.2e-6, 1.8, 0.0) if busy_rises else 0.0 * time
+    return {"time": time, "v(start)": start, "v(busy)": busy, "v(done)": done, "v(cal)": cal}
+
+
+def test_cal_mixed_reads_the_search(tmp_path, capsys):
+    write(tmp_path / "cal_mixed.dat", search_columns())
+    (tmp_path / "run.log").write_text("cal_code = 3\n")
+    post.cal_mixed(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["busy_delay_us"][0] == pytest.approx(0.25, abs=0.02)
+    assert found["cal_high_us"][0] == pytest.approx(36.95, abs=0.02)
+
+
+def test_cal_mixed_refuses_missing_logic(tmp_path):
+    write(tmp_path / "cal_mixed.dat", search_columns())
+    (tmp_path / "run.log").write_text("Error: mismatched XSPICE/co-simulator input counts: 6/0\n")
+    with pytest.raises(SystemExit, match="not loaded"):
+        post.cal_mixed(tmp_path)
+
+
+def test_cal_mixed_refuses_a_search_never_taken(tmp_path):
+    write(tmp_path / "cal_mixed.dat", search_columns(busy_rises=False))
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(SystemExit, match="BUSY never rose"):
+        post.cal_mixed(tmp_path)
