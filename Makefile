@@ -10,12 +10,13 @@ SIGNOFF_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_105
 CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
 CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
 CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim cal_decision modes
+FLOW_GDS := build/flow/results/sky130hd/aurim_cal/base/6_final.gds
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist bench blocks mc wake gradient trim search test pytest signoff layout drc lvs extract pex corners linearity datasheet clean
+.PHONY: all venv netlist bench blocks mc wake gradient trim search test pytest signoff layout flow drc lvs extract pex corners linearity datasheet clean
 
 all: netlist
 
@@ -74,6 +75,11 @@ signoff: venv netlist layout
 layout:
 	$(PYTHON_EXE) layout/aurim_mirror.py
 	$(PYTHON_EXE) layout/render.py build/gds/aurim_mirror.gds doc/aurim_mirror_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 1600 400
+
+# harden the calibration logic through the stock OpenROAD flow into build/flow, print its figures and render its picture into doc/
+flow:
+	python3 -m aurim.flow
+	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/aurim_cal_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 600 600 "the stock OpenROAD flow (make flow)"
 
 drc: venv netlist layout
 	signoff run signoff/aurim_mirror.toml --only drc
