@@ -96,6 +96,20 @@ The chain rows judge VOUT against each sample's own load value, with the load cu
 
 The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, the half unit and half dummy in the middle row, and a ring of dummies with the tracking unit at the right end of the middle row. Each unit stack has its own p-tap strip and carries its middle node's net name as a label. The units sit at a pitch of 14.0 um by 8.5 um. The SENSE, VSS and OUT drains land on three met2 tracks above each row, with VSS between SENSE and OUT, and a met3 link joins the OUT tracks next to the centre. `make pex` reports OUT's extracted capacitance as 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. signoff/aurim_mirror.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (131 devices and 6 ports), and the ratio spread on the extracted array (0.408 % against 0.5 %).
 
+## Calibration logic's layout
+
+![aurim_cal after routing](doc/aurim_cal_layout.png)
+
+`make flow` hardens aurim_cal with the kit's stock OpenROAD flow on sky130hd into build/flow, from flow/config.mk and flow/constraint.sdc. The flow repairs the slow and fast Liberty corners of the standard cells (ss_100C_1v60 and ff_n40C_1v95) together. The script then loads the routed block at each corner alone, with the flow's extracted parasitics and the committed constraints, and prints its slack and violations. The constraints clock CLK at 10 MHz with a 5 % derate and give START, RST_N and the outputs 20 ns of the period. CMP, PD and RDY are bounded to 10 ns, without the clock's latency and with no hold check, into the first stages of their synchronisers. The sign-off runs the same script as the command bench flow.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| worst setup slack | 9.385 ns | 9.809 ns |
+| worst hold slack | 0.239 ns | 0.124 ns |
+| slew, capacitance and fanout violations | 0 | 0 |
+
+The router leaves no DRC violation, and no net breaks the antenna rule. The block is 71.3 by 71.3 um and holds 202 standard cells (37 flip-flops), not counting fill, tap and decap cells. These figures come from `make flow` on 2026-12-25, on the routed layout. A whole run takes about 85 s on two cores.
+
 ## Model
 
 `python -m aurim.model --iin 1e-4 --vdd 1.8 --temp 105` prints the slope error, the output noise and the supply rejection at that point, each marked as coming from the model. `--process` selects tt (the default), ss, ff, sf or fs. The command runs the model's block benches at that point through `signoff sim` (about 20 s) and refuses a point outside the specification's ranges.
@@ -130,6 +144,7 @@ make test
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
 | `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
+| `make flow` | runs aurim_cal through the stock OpenROAD flow into build/flow, prints its slack and violations at the slow and fast corners, and renders doc/aurim_cal_layout.png |
 | `make drc`, `make lvs` | runs signoff's DRC or LVS on the drawn array |
 | `make extract` | writes the extracted array to build/extracted/aurim_mirror.spice |
 | `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
