@@ -6,6 +6,11 @@ Vdda vdda 0 {vdd}
 Vpdin pdin 0 0
 Iref ref 0 100u
 
+* Solve each point by gmin and source stepping, without the direct start.
+* The sign-off's HSPICE compatibility solves every point of the sweep from scratch, where a
+* direct start fails and dynamic gmin stepping takes about twice as long.
+.option noopiter gminsteps=5
+
 .control
 set wr_vecnames
 set wr_singlescale

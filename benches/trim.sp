@@ -27,6 +27,8 @@ Xadc vout adc_load
 
 * A step is 0.1 to 0.25 mV on 0.2 V, so the default tolerance would blur it.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-16
+* Skip the direct start, which fails at every operating point of the macro and costs a sixth of the run.
+.option noopiter
 
 .control
 set wr_vecnames
