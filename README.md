@@ -38,7 +38,20 @@ The buffer can find and cancel its own input offset. While CAL is high and PD is
 
 VOUT is not valid while CAL is high, and it needs up to the exit settling time after CAL falls. The search must wait for RDY after a wake. The macro ignores CAL while PD is high, and CMP and RDY are low in power-down, so a search that runs into a power-down reads no decision. The trim step follows absolute temperature, and a code found at one temperature leaves a part of the offset at another. Search at power-on and whenever the die temperature has moved by 20 K or more since the last search. Do not search at every wake, since the code holds across power-down.
 
-The search's logic is not part of this release. The benches run the same search from the simulator's control loop (cal_search), and signoff/pending lists the logic.
+The search's logic is aurim_cal (rtl/aurim_cal.sv), synthesisable SystemVerilog for the processor's always-on 1.8 V domain. It runs at a 2 MHz clock and gives each bit 10 clocks (5 us), against a decision time of 2.24 us at ss_1v62_m40. CMP, PD and RDY each pass a two-stage synchroniser, which leaves 3.75 us of each bit for CMP to settle. A search takes 78 clocks (39.25 us from START rising to DONE rising), of which CAL is high for 74 clocks and the last 4 clocks let VOUT settle after CAL falls.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 2 MHz clock of the always-on domain |
+| RST_N | input | active-low reset, asserted asynchronously; the code after reset is 0, which adds no trim current |
+| START | input | a rising edge starts a search, synchronous to CLK; refused until RDY is high and ignored during a search |
+| CMP, PD, RDY | input | from the macro and the controller's PD, each through a two-stage synchroniser |
+| CAL | output | to the macro's CAL, high during a search |
+| OT[6:0] | output | to the macro's OT0 to OT6, the trial code during a search and the last good code otherwise |
+| DONE | output | high after a complete search, until the next accepted START |
+| BUSY | output | high from the accepted START until the search ends or is aborted |
+
+PD rising or RDY falling during a search aborts it: CAL falls, OT returns to the last good code from a shadow register, DONE stays low and BUSY falls. The code holds across a power-down of the macro. The search ends at the largest code whose offset is not positive, so the residual lies between one step below zero and zero.
 
 ## Results
 
@@ -100,15 +113,15 @@ The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, th
 
 ![aurim_cal after routing](doc/aurim_cal_layout.png)
 
-`make flow` hardens aurim_cal with the kit's stock OpenROAD flow on sky130hd into build/flow, from flow/config.mk and flow/constraint.sdc. The flow repairs the slow and fast Liberty corners of the standard cells (ss_100C_1v60 and ff_n40C_1v95) together. The script then loads the routed block at each corner alone, with the flow's extracted parasitics and the committed constraints, and prints its slack and violations. The constraints clock CLK at 10 MHz with a 5 % derate and give START, RST_N and the outputs 20 ns of the period. CMP, PD and RDY are bounded to 10 ns, without the clock's latency and with no hold check, into the first stages of their synchronisers. The sign-off runs the same script as the command bench flow.
+`make flow` hardens aurim_cal with the kit's stock OpenROAD flow on sky130hd into build/flow, from flow/config.mk and flow/constraint.sdc. The flow repairs the slow and fast Liberty corners of the standard cells (ss_100C_1v60 and ff_n40C_1v95) together. The script then loads the routed block at each corner alone, with the flow's extracted parasitics and the committed constraints, and prints its slack and violations. The constraints clock CLK at 2 MHz with a 5 % derate and give START, RST_N and the outputs a fifth of the period (100 ns). CMP, PD and RDY are bounded to 50 ns, without the clock's latency and with no hold check, into the first stages of their synchronisers. The sign-off runs the same script as the command bench flow.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| worst setup slack | 9.385 ns | 9.809 ns |
-| worst hold slack | 0.239 ns | 0.124 ns |
+| worst setup slack | 49.38 ns | 49.81 ns |
+| worst hold slack | 0.400 ns | 0.160 ns |
 | slew, capacitance and fanout violations | 0 | 0 |
 
-The router leaves no DRC violation, and no net breaks the antenna rule. The block is 71.3 by 71.3 um and holds 202 standard cells (37 flip-flops), not counting fill, tap and decap cells. These figures come from `make flow` on 2026-12-25, on the routed layout. A whole run takes about 85 s on two cores.
+The router leaves no DRC violation, and no net breaks the antenna rule. The block is 71.3 by 71.3 um and holds 199 standard cells (37 flip-flops), not counting fill, tap and decap cells. These figures come from `make flow` on 2026-12-25, on the routed layout. The worst setup slack is the 50 ns bound on the asynchronous inputs, and the worst hold slack is RST_N's removal. A whole run takes about 85 s on two cores.
 
 ## Model
 
@@ -142,6 +155,8 @@ make test
 | `make trim CORNER=...` | runs the trim's 128 codes, the comparator's decision time and the mode changes with CAL at one corner |
 | `make search` | runs the offset search on the 30 fixed-seed mismatch samples at tt_1v80_27 and prints the residual offset and the calibrated chain's error |
 | `make logic` | runs the offset search's logic, aurim_cal, in its Icarus testbench against a behavioural macro and prints logic_failures and logic_cases |
+| `make calibrate CORNER=...` | runs aurim_cal in d_cosim on the transistor-level macro at one corner, from START to DONE at 10 uA, and prints the code found, the residual offset and the search's time |
+| `make cosim` | compiles aurim_cal for d_cosim into build/cosim, which the mixed-signal bench loads |
 | `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
 | `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
 | `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
