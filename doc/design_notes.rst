@@ -127,6 +127,12 @@ Overdrive in series with INP
 Calibrated chain spread at 100 uA
    After the search, VOUT's error at 100 uA had a sigma of 0.621 % over the sign-off's 30 samples at tt_1v80_27 (cal_search, mirror extracted), just over the 0.6 % target. The search leaves about 0.05 mV of residual offset, 0.025 % at 100 uA, and the rest is the mirror's and the fold's gain spread, which over 300 samples of chain_mc read 0.33 % and 0.38 %. Three attempts were recorded, each with ``signoff sim`` on a copy of the design. Fold mains 1.5 times larger (twelve fingers a side) gave 0.467 % with the first hold of X, but with the present hold, tuned to the eight-finger fold, the 5 uA wake at ss_1v62_m40 took 3.23 us. The same fold with the hold's replica and sink scaled by 1.5 gave 1.97 us there, and lengthened the 100 uA wake from 0.290 to 0.328 us at tt_1v80_27 and from 0.246 to 0.277 us at ff_1v98_105. The fold was kept. After the Miller switch and the detector were mended, the same seeds gave 0.587 % (the sign-off run of .ci/run), although neither change touches the mirror or the fold: the ratio spread of the same 30 samples moved from 0.316 to 0.379 % between the two runs as well. The 30-sample figures therefore move by about a tenth with changes elsewhere in the netlist, which suggests that each device's draw follows its place in the netlist. That was not checked further. With 0.51 % expected from the 300-sample spreads, the row holds with little margin.
 
+Search clock too fast for the mixed-signal run
+   The first cut of aurim_cal ran at 10 MHz with 40 clocks a bit. Every clock edge is an event that the analog solver must land on, so the mixed-signal search took 10,500 time points and 32 s a run at ss_1v62_m40 (cal_mixed). The fault that sets the bits LSB first runs that row's 15 samples one after another, about 8 minutes of CI. At 2 MHz with 10 clocks a bit, the bit is 5 us instead of 4 us, the time left for CMP after the synchronisers is 3.75 us in both cases, and a run takes 12 to 15 s with the same code and residual (-0.1306 mV at ss_1v62_m40). A time step limit of 100 ns in place of 20 ns changed no figure.
+
+Comparison read as a redirection
+   In the mixed-signal deck's control block, ``let code = code + 2 ^ $bit * (level > $half)`` failed and left a file named ``0.9)`` in the run folder, because ngspice's control language reads ``>`` as an output redirection. The deck now compares with ``gt`` and ``lt``.
+
 Model
 -----
 
@@ -192,3 +198,9 @@ signoff sim and the tt-only row
 
 Layout file changes from run to run
    make layout writes a GDS whose bytes differ on every run, while the extracted netlist does not. make datasheet therefore checks that its runs and the sign-off's used the same extracted mirror, not the same GDS.
+
+Every operating point from scratch
+   signoff runs ngspice in HSPICE compatibility, where a DC sweep solves each point from scratch instead of from the point before, and the direct Newton start fails at every point of the macro. A PMOS current source into a Sooch cascode stack alone shows it (a deck of three devices, tt_1v80_27), while the same source into a diode or a resistor converges, and so does the stack with an ideal current source. Each point then falls back on dynamic gmin stepping. A .nodeset of every node at a known solution made the direct start converge, but no small set of nodes did, and a .nodeset cannot follow the sweep. The transfer deck now skips the direct start and steps gmin in five spice3 steps and then the sources (``.option noopiter gminsteps=5``), which takes the ss_1v62_m40 sweep from 226 to 132 s with VOUT within 0.4 uV of the former run at every point. Source stepping alone (``gminsteps=0``) moved VOUT by up to 71 uV, and in the trim deck, at a relative tolerance of 1e-6, both source stepping and spice3 gmin stepping failed and fell back on a transient operating point, so the trim and sign decks only skip the direct start (158 to 134 s at tt_1v80_27, the same offsets to the printed digit). Stepping the codes in one transient in place of 128 operating points took 110 s and differed by up to 1.9 uV, and was not kept.
+
+Sign fault run too long for CI
+   The planted fault that steers the DAC's sign path the wrong way was judged on trim_step_min, whose bench steps 128 codes, and a fault's run takes its row's corners one after another, about 470 s. The fault is now judged on trim_sign_step, a bench of three codes across the sign, where the fault reads -0.159 mV at tt_1v80_27 against at least 0.1 mV. trim_step_min still gates every corner and fails under the same patch, since the sign step is one of its steps.
