@@ -131,25 +131,31 @@ Findings and repairs
      - serious
      - In CAL a transmission gate opens the Miller branch and an NMOS grounds its far node, and a diode switched in by CAL holds the first stage near its trip point while OUT is low (design notes, "Open Miller branch turned itself back on" and "First stage ran away in the low decision").
      - reading
-     - cal_decision at every corner: the decision from the opposite side at 0.1 mV takes 1.69, 2.24 and 0.99 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 5 us. The overdrive is injected as the pair's equivalent current, because a source in series with INP moves both gates in CAL (design notes, "Overdrive in series with INP"). The search's logic and its mixed-signal run are not built yet (signoff/pending, calibration_logic).
+     - cal_decision at every corner: the decision from the opposite side at 0.1 mV takes 1.69, 2.24 and 0.99 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 5 us. The overdrive is injected as the pair's equivalent current, because a source in series with INP moves both gates in CAL (design notes, "Overdrive in series with INP"). The logic gives each bit 10 clocks of 500 ns, of which 3.75 us remain for CMP after its synchroniser, and the mixed-signal search at the three corners (finding 22) reads CMP at that time.
    * - 19
      - Five magnitude bits cannot give both a step of 0.15 to 0.25 mV and a range of 6 mV at every corner, since the step follows absolute temperature, and a code found at -40 C leaves 62 % of the offset at 105 C.
      - serious
      - Seven bits in two's complement, OT6 the sign, from 64 unit sources of a fixed fraction of the tail, so that code -1 is one unit and the sign step never rests on 64 units matching 63. The README tells to search at power-on and after 20 K of temperature change.
      - reading
-     - trim at every corner: the step reads 0.159, 0.141 and 0.172 mV and the range 10.06, 8.92 and 10.87 mV. The step at ss_1v62_m40 is 0.82 times that at ff_1v98_105, not 0.62, because the pair is not fully in weak inversion (gm/I of 16 to 20 per volt). The planted fault dac_sign fails trim_step_min at every corner.
+     - trim at every corner: the step reads 0.159, 0.141 and 0.172 mV and the range 10.06, 8.92 and 10.87 mV. The step at ss_1v62_m40 is 0.82 times that at ff_1v98_105, not 0.62, because the pair is not fully in weak inversion (gm/I of 16 to 20 per volt). The planted fault dac_sign fails trim_step_min at every corner, and is judged on trim_sign_step, the three codes across the sign, where it reads -0.159 mV at tt_1v80_27 (design notes, "Sign fault run too long for CI").
    * - 20
      - A search interrupted by PD, or started in power-down, reads CMP low for every remaining bit, stores a code up to 6 mV from right and raises DONE.
      - serious
-     - The macro gets RDY, which rises once the bias runs and the clamp has opened, and is latched until PD rises. CAL is gated by PD inside the buffer, and CMP and RDY are low in power-down. The logic's part (refusing START until RDY, aborting on PD, restoring the last good code) is not built yet.
+     - The macro gets RDY, which rises once the bias runs and the clamp has opened, and is latched until PD rises. CAL is gated by PD inside the buffer, and CMP and RDY are low in power-down. aurim_cal takes PD and RDY through two-stage synchronisers, refuses START until RDY is high, aborts on PD rising or RDY falling, restores the last good code from a shadow register and leaves DONE low.
      - reading
-     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws 0.0069 uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's bench is listed on signoff/pending (calibration_logic).
+     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws 0.0069 uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's testbench (logic, 273 cases) raises PD during the entry wait, bit 3, bit 0 and the exit wait, drops RDY with PD low during bit 3 and the exit wait, and presses START during power-down, with RDY low and at the cycle PD falls. Each case checks that CAL and BUSY fall, that OT returns to the last good code and that DONE stays low. The planted fault cal_ignores_pd, a search that runs on through power-down, fails 17 of its checks.
    * - 21
      - The 5 uA wake did not close: SENSE charged from 0 V on 5 uA, X came down from VDDA on 2.3 uA, and VOUT settled 6.33 us after PD fell at ss_1v62_m40 and not at all within 16 us at ff_1v98_m40 and sf_1v62_m40.
      - serious
      - The clamp release is latched, SENSE is lifted to a unit replica's level after the release, and X is brought down from VDDA to a fold replica's level by a sink that a current comparison switches off, with the whole hold disconnected when the window ends (design notes, "Wake at every input").
      - run
      - wake_settling_low at every corner: 1.03, 1.56 and 1.01 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, and at the four crossings in the crossing-corner report. The wake deck prints X's undershoot below its final value, at most 0.5 mV at 5 uA at every corner and crossing. Before the fix the wake bench gave 6.33 us at ss_1v62_m40 with the array extracted, and CLAMP closed five times.
+   * - 22
+     - The search with its logic was to be shown on transistors at one condition only, while the slowest decision and the smallest step lie at ss_1v62_m40 and the largest step at ff_1v98_105, so a clocks-per-bit value proven at tt_1v80_27 could read CMP too early at ss_1v62_m40.
+     - serious
+     - The mixed-signal bench cal_mixed runs aurim_cal in d_cosim (Icarus) on the transistor-level macro at the three corners, with 5 fixed-seed samples at each, from START to DONE at the 2 MHz clock. The logic's testbench and the flow stay without corners, and the 30-sample statistics come from cal_search, the DC search on transistors.
+     - reading
+     - cal_mixed at every corner, rows cal_residual_max and cal_time: RESIDUAL_FIGURES. At tt_1v80_27 the five samples end on the same codes as cal_search's first five samples (9, -19, 3, -11 and -2) with residuals within 3 uV of its own. The planted fault cal_lsb_first, which sets the bits LSB first, leaves residuals of 0.71 to 4.47 mV at tt_1v80_27 and fails cal_residual_max, as well as 251 checks of the logic's testbench.
    * - R1
      - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
      - serious
