@@ -72,8 +72,9 @@ cosim:
 calibrate: venv netlist layout cosim
 	$(SIM) cal_mixed --corner $(CORNER)
 
-# the test command: unit tests, then the whole sign-off
-test: pytest signoff
+# the test command: the unit tests and the whole sign-off, side by side
+test: venv netlist layout cosim
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: venv netlist layout cosim
 	python3 -m pytest -q tests

@@ -142,7 +142,7 @@ make bench
 make test
 ```
 
-`make bench` draws the array and runs the whole front end at one corner. `make test` runs the unit tests and then the whole sign-off of every configuration in signoff/. .ci/run installs what it needs and calls `make test`.
+`make bench` draws the array and runs the whole front end at one corner. `make test` runs the unit tests and, beside them, the whole sign-off of every configuration in signoff/. .ci/run installs what it needs and calls `make test`.
 
 ## Make targets
 
@@ -167,7 +167,7 @@ make test
 | `make corners` | runs every bench that is not sampled at the four crossing corners, outside CI, and writes doc/corners.rst with every row judged met or missed at each crossing |
 | `make linearity` | sweeps the model against the transistors from 5 to 200 uA at the three corners into build/linearity, outside CI |
 | `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first) |
-| `make test` | runs the unit tests, then `make signoff` |
+| `make test` | runs the unit tests beside `make signoff`, two jobs at once |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
 `signoff sim` judges every row that a bench feeds at the corner that it runs, including transresistance_typical, which the sign-off holds at tt_1v80_27 only. At ss_1v62_m40 and ff_1v98_105 that row misses by the untrimmed load's spread, so `make bench` ends with an error there after printing every figure.
