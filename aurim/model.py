@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from aurim import decks
+from aurim import budget, decks, matching
 from aurim.measure import _number, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -26,7 +26,8 @@ FIGURES = {
     "fold": ["sense_v", "vcasn_v", "x_v", "forced_x_v", "vcasp_v", "pa_v", "pb_v", "load_v", "load_ohm",
              "load_low_v", "gain_error_load_low_pct", "load_high_v", "gain_error_load_high_pct"],
     "buffer": ["sense_v", "vcasn_v", "ibias_v", "twin_ibias_v", "inp_low_v", "offset_low_mv",
-               "loop_gain_low_db", "inp_high_v", "offset_high_mv", "loop_gain_high_db"],
+               "loop_gain_low_db", "inp_high_v", "offset_high_mv", "loop_gain_high_db", "pair_side_gm_s",
+               "pair_side_id_a", "tail_id_a", "bottom_gm_s", "top_gm_s", "trim_sink_id_a"],
     "chain": ["iin_a", "sense_v", "vcasn_v", "x_v", "ibias_v", "load_v", "vout_v", "load_ohm",
               "mirror_error_pct", "fold_error_pct", "buffer_error_pct", "chain_error_pct"],
 }
@@ -55,6 +56,18 @@ PROCESSES = {
     "fs": ("signoff/crossings/aurim_crossings.toml", "fs_1v62_105"),
 }
 FINISHED = "model: finished"
+
+# Trim and offset
+TRIM_DIODE_UNITS = 36
+PFET_AVT_MV_UM = 5.856
+PAIR_DEVICE = (50.0, 0.3)
+PAIR_DEVICES_PER_SIDE = 2
+BOTTOM_DEVICE = (15.0, 3.0)
+TOP_DEVICE = (67.0, 2.5)
+SIGMAS = 3.0
+CALIBRATION_LINES = ["model_trim_step_mv", "model_offset_sigma_mv", "model_residual_mean_mv",
+                     "model_residual_sigma_mv", "model_residual_max_mv", "model_untrimmed_error_pct",
+                     "model_untrimmed_3sigma_pct", "model_calibrated_error_pct", "model_calibrated_3sigma_pct"]
 
 
 class ModelError(Exception):
@@ -128,8 +141,91 @@ def slope_error(iin_low, vout_low, iin_high, vout_high, load_ohm):
     return slope / (_number("load_ohm", load_ohm) / MIRROR_RATIO) - 1.0
 
 
-def terms(blocks, iin):
-    """The model's terms and VOUT at one current, from the block benches run there."""
+# Calibrated mode
+
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+# n UT = I_side / gm_side, from the first stage's operating point
+def slope_voltage(side_current, side_gm):
+    return _positive("side_current", side_current) / _positive("side_gm", side_gm)
+
+
+# I_trim = I(XMtrim_sink) / 36, one unit's share of the trim diode
+def trim_unit_current(sink_current):
+    return _positive("sink_current", sink_current) / TRIM_DIODE_UNITS
+
+
+# step = 2 n UT I_trim / I_tail, one unit's current over one side's gm
+def trim_step(side_current, side_gm, unit_current, tail_current):
+    return 2.0 * slope_voltage(side_current, side_gm) * _positive("unit_current", unit_current) / _positive(
+        "tail_current", tail_current)
+
+
+# The search keeps the largest code whose offset is not positive, so the residual is uniform on (-step, 0].
+
+# mean = -step / 2
+def residual_mean(step):
+    return -_positive("step", step) / 2.0
+
+
+# sigma = step / sqrt(12)
+def residual_sigma(step):
+    return _positive("step", step) / math.sqrt(12.0)
+
+
+# |residual| < step
+def residual_largest(step):
+    return _positive("step", step)
+
+
+# sigma_VT = A_VT / sqrt(W L)
+# The kit's pfet_01v8 applies its size factor to the corner shift only, not to the mismatch term.
+def pfet_vth_sigma(width_um, length_um):
+    return matching.vth_sigma(PFET_AVT_MV_UM, width_um, length_um)
+
+
+# sigma_side = sigma_VT / sqrt(m), m devices of one draw each at equal gm
+def side_vth_sigma(device_sigma, devices):
+    return _positive("device_sigma", device_sigma) / math.sqrt(_positive("devices", devices))
+
+
+# sigma_OS = sqrt(2 (sigma_pair^2 + sum of (gm_k / gm_side sigma_VT,k)^2)), one device k on each side
+def offset_sigma(pair_sigma, side_gm, loads):
+    side_gm = _positive("side_gm", side_gm)
+    total = _positive("pair_sigma", pair_sigma) ** 2
+    for gm, sigma in loads:
+        total += (_positive("load gm", gm) / side_gm * _positive("load sigma", sigma)) ** 2
+    return math.sqrt(2.0 * total)
+
+
+def buffer_offset_sigma(buffer):
+    """The untrimmed offset sigma from buffer_dc's first stage: the pair, the NMOS bottoms and the PMOS top sources."""
+    pair = side_vth_sigma(pfet_vth_sigma(*PAIR_DEVICE), PAIR_DEVICES_PER_SIDE)
+    loads = [(buffer["bottom_gm_s"], budget.nfet_vth_sigma(*BOTTOM_DEVICE)),
+             (buffer["top_gm_s"], pfet_vth_sigma(*TOP_DEVICE))]
+    return offset_sigma(pair, buffer["pair_side_gm_s"], loads)
+
+
+def buffer_trim_step(buffer):
+    unit = trim_unit_current(buffer["trim_sink_id_a"])
+    return trim_step(buffer["pair_side_id_a"], buffer["pair_side_gm_s"], unit, buffer["tail_id_a"])
+
+
+# error = V_OS / VOUT
+def offset_error(offset_v, vout):
+    return _number("offset_v", offset_v) / _positive("vout", vout)
+
+
+def terms(blocks, iin, offset_v=None):
+    """The model's terms and VOUT at one current, from the block benches run there.
+
+    offset_v, when given, stands for the buffer's offset in place of buffer_dc's, as after a search.
+    """
     mirror, fold, buffer = blocks["mirror"], blocks["fold"], blocks["buffer"]
     mirror_term = mirror_error(mirror["ratio_at_sense"], mirror["out_conductance_mid_per_v"],
                                mirror["x_v"], mirror["sense_v"])
@@ -148,6 +244,8 @@ def terms(blocks, iin):
         offsets[side] = input_offset(buffer[f"inp_{side}_v"], buffer[f"offset_{side}_mv"] / 1000.0, gains[side])
     gain = _between(load_v, buffer["inp_low_v"], gains["low"], buffer["inp_high_v"], gains["high"])
     offset = _between(load_v, buffer["inp_low_v"], offsets["low"], buffer["inp_high_v"], offsets["high"])
+    if offset_v is not None:
+        offset = _number("offset_v", offset_v)
     buffer_term = buffer_error(load_v, gain, offset)
 
     return {"mirror": mirror_term, "fold": fold_term, "buffer": buffer_term, "load_ohm": load_ohm,
@@ -264,10 +362,56 @@ def low_current_figures(runs):
     return figures
 
 
+def calibration(runs, iin):
+    """Trim step, residual, offset sigma and the error before and after a search at iin, from the model."""
+    buffer = runs[iin]["buffer"]
+    step = buffer_trim_step(buffer)
+    sigma = buffer_offset_sigma(buffer)
+    untrimmed = terms(runs[iin], iin)
+    calibrated = terms(runs[iin], iin, offset_v=residual_mean(step))
+    ideal = iin * untrimmed["load_ohm"] / MIRROR_RATIO
+    return {
+        "step": step, "residual_mean": residual_mean(step), "residual_sigma": residual_sigma(step),
+        "residual_largest": residual_largest(step), "offset_sigma": sigma,
+        "untrimmed": untrimmed["vout"] / ideal - 1.0,
+        "untrimmed_spread": offset_error(SIGMAS * sigma, untrimmed["vout"]),
+        "calibrated": calibrated["vout"] / ideal - 1.0,
+        "calibrated_spread": offset_error(SIGMAS * residual_sigma(step), calibrated["vout"]),
+    }
+
+
+def calibration_figures(runs, iin):
+    found = calibration(runs, iin)
+    return {
+        "model_trim_step_mv": f"{found['step'] * 1e3:.6g}",
+        "model_residual_mean_mv": f"{found['residual_mean'] * 1e3:.6g}",
+        "model_residual_sigma_mv": f"{found['residual_sigma'] * 1e3:.6g}",
+        "model_residual_max_mv": f"{found['residual_largest'] * 1e3:.6g}",
+        "model_offset_sigma_mv": f"{found['offset_sigma'] * 1e3:.6g}",
+        "model_untrimmed_error_pct": percent(found["untrimmed"]),
+        "model_untrimmed_3sigma_pct": percent(found["untrimmed_spread"]),
+        "model_calibrated_error_pct": percent(found["calibrated"]),
+        "model_calibrated_3sigma_pct": percent(found["calibrated_spread"]),
+    }
+
+
+def low_end_figures(runs):
+    """The error at 5 and 10 uA before and after a search, and the worse of the two as mean plus 3 sigma."""
+    figures, worst = {}, {"untrimmed": 0.0, "calibrated": 0.0}
+    for iin in LOW_CURRENTS:
+        found = calibration(runs, iin)
+        tag = f"{iin * 1e6:.0f}ua"
+        for mode in worst:
+            figures[f"model_{mode}_error_{tag}_pct"] = percent(found[mode])
+            figures[f"model_{mode}_3sigma_{tag}_pct"] = percent(found[f"{mode}_spread"])
+            worst[mode] = max(worst[mode], abs(found[mode]) + found[f"{mode}_spread"])
+    for mode, value in worst.items():
+        figures[f"model_low_end_{mode}_pct"] = percent(value)
+    return figures
+
+
 def budget_figures(folder, header, netlist, iin):
     """Noise, rejection and ratio spread from the budget, with its noise and rejection against its own whole chain."""
-    from aurim import budget
-
     try:
         result = budget.run_budget(folder, header, netlist, iin)
     except Exception as error:
@@ -358,14 +502,21 @@ def bench():
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
 
+    # add the trim step, the residual and the offset before and after a search
+    figures = calibration_figures(runs, point)
+    if not os.environ.get("SIGNOFF_IIN"):
+        figures.update(low_end_figures(runs))
+    for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+
     # add the budget last, so that a circuit fault that voids its operating point still leaves the DC figures
     # The rows on noise_diff_pct and psrr_diff_db then go unmeasured, which fails them.
     try:
-        budget = budget_figures(folder, header, netlist, point)
+        spread = budget_figures(folder, header, netlist, point)
     except ModelError as error:
         print(f"model: {error}; no noise, rejection or ratio spread is printed")
     else:
-        for name, value in budget.items():
+        for name, value in spread.items():
             print(f"{name} = {value}")
     print(FINISHED)
 
@@ -400,11 +551,24 @@ def command_line(arguments):
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", text))
     if "model_noise_uvrms" not in figures:
         raise ModelError(f"the budget printed no noise or rejection; see {logs[-1]}")
-    print(f"AURIM model at {arguments.iin * 1e6:g} uA, VDDA {arguments.vdd:g} V, {arguments.temp:g} C, "
+    missing = [name for name in CALIBRATION_LINES if name not in figures]
+    if missing:
+        raise ModelError(f"the model bench printed no {', '.join(missing)}; see {logs[-1]}")
+    value = {name: float(figures[name]) for name in CALIBRATION_LINES}
+    level = f"{arguments.iin * 1e6:g} uA"
+    print(f"AURIM model at {level}, VDDA {arguments.vdd:g} V, {arguments.temp:g} C, "
           f"process {arguments.process} (res and cap of {corner})")
     print(f"slope error (model): {float(figures['model_slope_error_pct']):.4f} %")
     print(f"output noise, 1 kHz to 1 MHz (model): {float(figures['model_noise_uvrms']):.2f} uV")
     print(f"supply rejection at 1 MHz (model): {float(figures['model_psrr_1mhz_db']):.2f} dB")
+    print(f"trim step (model): {value['model_trim_step_mv']:.4f} mV")
+    print(f"buffer offset sigma before trim (model): {value['model_offset_sigma_mv']:.3f} mV")
+    print(f"residual offset after the search (model): mean {value['model_residual_mean_mv']:.4f} mV, "
+          f"sigma {value['model_residual_sigma_mv']:.4f} mV, at most {value['model_residual_max_mv']:.4f} mV")
+    print(f"error at {level} untrimmed (model): {value['model_untrimmed_error_pct']:+.3f} % systematic, "
+          f"3 sigma {value['model_untrimmed_3sigma_pct']:.2f} % from the offset")
+    print(f"error at {level} calibrated (model): {value['model_calibrated_error_pct']:+.3f} % mean, "
+          f"3 sigma {value['model_calibrated_3sigma_pct']:.3f} % from the residual")
 
 
 def linearity_summary(folder):

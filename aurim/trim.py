@@ -4,15 +4,22 @@ import sys
 
 import numpy as np
 
-from aurim import post, wrdata
+from aurim import model, post, wrdata
 
 CODES = np.arange(-64, 64)
 
 # below this VCASN the bias never started and the sweep shows an empty circuit
 VCASN_FLOOR_V = 0.3
 
+# first stage at each code, in A and S
+POINT = ["code", "side_gm", "side_id", "tail_id", "sink_id"]
+
+# a difference that fails the model's row
+FAILING_DIFF_PCT = 1000.0
+
 # figures that fail every trim row, for a sweep on a dead bias
-DEAD_BIAS_FIGURES = {"trim_step_min": 0.0, "trim_step_max": 1000.0, "trim_range": 0.0}
+DEAD_BIAS_FIGURES = {"trim_step_min": 0.0, "trim_step_max": 1000.0, "trim_range": 0.0,
+                     "trim_model_diff_pct": FAILING_DIFF_PCT}
 
 
 def offsets_by_code(code, offset):
@@ -53,6 +60,30 @@ def figures(offsets):
     }
 
 
+# mean step = (offset(63) - offset(-64)) / 127
+def mean_step(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != CODES.shape:
+        raise ValueError(f"expected {CODES.size} offsets, got {offsets.size}")
+    return float((offsets[-1] - offsets[0]) / (CODES[-1] - CODES[0]))
+
+
+def model_step(path):
+    """The model's step in mV from the first stage at code 0.
+
+    No unit conducts at code 0, so the unit current is XMtrim_sink's over the diode's 36 units,
+    as buffer_dc gives it to the model bench. A conducting unit sits at a larger VSD than the diode
+    and carries 0.6 to 0.8 % more, so the model reads about 1 % below the bench.
+    """
+    data = wrdata.read(path, POINT)
+    zero = np.flatnonzero(np.rint(data["code"]) == 0)
+    if zero.size != 1:
+        raise ValueError(f"{path}: code 0 appears {zero.size} times, not once")
+    point = {name: float(data[name][zero[0]]) for name in POINT}
+    unit = model.trim_unit_current(point["sink_id"])
+    return 1e3 * model.trim_step(point["side_id"], point["side_gm"], unit, point["tail_id"])
+
+
 def report(folder):
     data = wrdata.read(folder / "trim.dat", ["code", "offset_mv", "vcasn"])
     offsets = offsets_by_code(data["code"], data["offset_mv"])
@@ -71,6 +102,19 @@ def report(folder):
     for name, value in found.items():
         if name != "trim_step_min_code":
             post.say(name, value)
+
+    # hold the model's step against the mean step
+    step = mean_step(offsets)
+    modelled = model_step(folder / "trim_point.dat")
+    post.say("trim_step_mean", step)
+    post.say("trim_model_step_mv", modelled)
+    if step <= 0:
+        print(f"the mean step is {step:.3g} mV, so the model cannot be held against it and its difference is "
+              "reported as failing")
+        post.say("trim_model_diff_pct", FAILING_DIFF_PCT)
+        return
+    print(f"model step {modelled:.4g} mV against the mean step {step:.4g} mV")
+    post.say("trim_model_diff_pct", 100.0 * (modelled / step - 1.0))
 
 
 def main(argv):

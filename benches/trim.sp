@@ -34,6 +34,10 @@ set wr_singlescale
 let code = vector(128) - 64
 let offset_mv = vector(128)
 let vcasn = vector(128)
+let side_gm = vector(128)
+let side_id = vector(128)
+let tail_id = vector(128)
+let sink_id = vector(128)
 
 * read the logic level from the supply
 op
@@ -60,14 +64,29 @@ while index < 128
   set offset = "$&value"
   let value = v(xtop.vcasn)
   set bias = "$&value"
+
+  * read the first stage's operating point
+  let value = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[gm]
+  set gm = "$&value"
+  let value = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[id]
+  set side = "$&value"
+  let value = @m.xtop.xbuffer.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xmtail2.msky130_fd_pr__pfet_01v8[id]
+  set tail = "$&value"
+  let value = @m.xtop.xbuffer.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]
+  set sink = "$&value"
   destroy
   setplot const
   let offset_mv[index] = $offset
   let vcasn[index] = $bias
+  let side_gm[index] = $gm
+  let side_id[index] = $side
+  let tail_id[index] = $tail
+  let sink_id[index] = $sink
   let index = index + 1
 end
 
 setscale code
 wrdata trim.dat offset_mv vcasn
+wrdata trim_point.dat side_gm side_id tail_id sink_id
 .endc
 .end

@@ -1,13 +1,15 @@
 """DC model tests"""
 
+import math
 import os
 import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from aurim import model
+from aurim import budget, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -115,6 +117,154 @@ def test_terms_buffer_offset_sign():
     assert result["buffer"] > 0
 
 
+# Calibrated mode
+
+# first stage with n UT = 60 mV, a 20 uA tail and 0.96 uA in XMtrim_sink, so that the step is 0.16 mV
+FIRST_STAGE = {"pair_side_gm_s": 10e-6 / 0.06, "pair_side_id_a": 10e-6, "tail_id_a": 20e-6,
+               "bottom_gm_s": 180e-6, "top_gm_s": 80e-6, "trim_sink_id_a": 0.96e-6}
+
+
+def test_trim_step_from_the_first_stage():
+    # 2 x 60 mV x 26.7 nA / 20 uA
+    assert model.trim_step(10e-6, 10e-6 / 0.06, 0.96e-6 / 36, 20e-6) == pytest.approx(0.16e-3, rel=1e-12)
+    assert model.buffer_trim_step(FIRST_STAGE) == pytest.approx(0.16e-3, rel=1e-12)
+
+
+def test_trim_step_is_one_unit_over_one_side():
+    # with the tail split evenly, the step is I_trim / gm_side at any inversion
+    for side_gm in (100e-6, 165e-6, 300e-6):
+        assert model.trim_step(10e-6, side_gm, 26e-9, 20e-6) == pytest.approx(26e-9 / side_gm, rel=1e-12)
+
+
+def test_trim_step_follows_the_slope_voltage():
+    # n UT from 50 to 70 mV, as from -40 to 105 C, moves the step by 1.4
+    cold = model.trim_step(10e-6, 10e-6 / 0.05, 26e-9, 20e-6)
+    hot = model.trim_step(10e-6, 10e-6 / 0.07, 26e-9, 20e-6)
+    assert hot / cold == pytest.approx(1.4, rel=1e-12)
+
+
+def test_trim_unit_current():
+    assert model.trim_unit_current(0.936e-6) == pytest.approx(26e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "arguments, name",
+    [
+        ((0.0, 1e-4, 26e-9, 20e-6), "side_current must be positive"),
+        ((10e-6, -1e-4, 26e-9, 20e-6), "side_gm must be positive"),
+        ((10e-6, 1e-4, 0.0, 20e-6), "unit_current must be positive"),
+        ((10e-6, 1e-4, 26e-9, float("nan")), "tail_current must be finite"),
+    ],
+)
+def test_trim_step_refuses(arguments, name):
+    with pytest.raises(ValueError, match=name):
+        model.trim_step(*arguments)
+
+
+def test_residual_of_a_search():
+    step = 0.16e-3
+    assert model.residual_mean(step) == pytest.approx(-0.08e-3, rel=1e-12)
+    assert model.residual_sigma(step) == pytest.approx(0.16e-3 / math.sqrt(12), rel=1e-12)
+    assert model.residual_largest(step) == step
+    with pytest.raises(ValueError, match="step must be positive"):
+        model.residual_sigma(0.0)
+
+
+def test_residual_against_a_sampled_search():
+    print("test_model: 20000 fixed-seed offsets through the search's rule")
+    step = 0.16e-3
+    offsets = np.random.default_rng(11).normal(0.0, 1.7e-3, 20000)
+
+    # keep the largest code whose offset is not positive
+    codes = np.floor(-offsets / step)
+    residuals = offsets + codes * step
+    assert np.all(residuals <= 0) and np.all(residuals > -step)
+    assert residuals.mean() == pytest.approx(model.residual_mean(step), rel=0.02)
+    assert residuals.std() == pytest.approx(model.residual_sigma(step), rel=0.02)
+    assert np.abs(residuals).max() <= model.residual_largest(step)
+
+
+def test_pair_alone():
+    # two W 50 L 0.3 devices a side give 1.51 mV
+    side = model.side_vth_sigma(model.pfet_vth_sigma(50, 0.3), 2)
+    assert side == pytest.approx(5.856e-3 / math.sqrt(100 * 0.3), rel=1e-12)
+    assert model.offset_sigma(side, 165e-6, []) == pytest.approx(1.512e-3, rel=1e-3)
+
+
+def test_offset_sigma_weights_loads_by_gm():
+    # a load at the pair's gm counts in full, one at half the gm with twice the sigma the same
+    assert model.offset_sigma(1e-3, 100e-6, [(100e-6, 1e-3)]) == pytest.approx(2e-3, rel=1e-12)
+    assert model.offset_sigma(1e-3, 100e-6, [(50e-6, 2e-3)]) == pytest.approx(2e-3, rel=1e-12)
+    with pytest.raises(ValueError, match="load gm must be positive"):
+        model.offset_sigma(1e-3, 100e-6, [(0.0, 1e-3)])
+
+
+def test_buffer_offset_sigma_from_buffer_dc():
+    # buffer_dc's first stage at tt_1v80_27 and 100 uA
+    buffer = {"pair_side_gm_s": 164.3e-6, "bottom_gm_s": 181.2e-6, "top_gm_s": 81.9e-6}
+    pair = 5.856e-3 / math.sqrt(100 * 0.3)
+    bottom = budget.nfet_vth_sigma(15, 3) * 181.2 / 164.3
+    top = 5.856e-3 / math.sqrt(67 * 2.5) * 81.9 / 164.3
+    expected = math.sqrt(2 * (pair**2 + bottom**2 + top**2))
+    assert model.buffer_offset_sigma(buffer) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(1.73e-3, rel=1e-3)
+
+
+def test_offset_error():
+    # 1 mV on 20 mV is 5 %
+    assert model.offset_error(1e-3, 20e-3) == pytest.approx(0.05, rel=1e-12)
+    with pytest.raises(ValueError, match="vout must be positive"):
+        model.offset_error(1e-3, 0.0)
+
+
+def test_terms_with_the_offset_after_a_search():
+    result = model.terms(blocks(offset_mv=0.1, gain_db=200.0), 100e-6, offset_v=-0.08e-3)
+    assert result["buffer"] == pytest.approx(-0.08e-3 / result["load_v"], rel=1e-6)
+
+
+def runs_at(*currents):
+    runs = {}
+    for iin in currents:
+        runs[iin] = blocks(offset_mv=0.1, gain_db=200.0)
+        runs[iin]["buffer"].update(FIRST_STAGE)
+    return runs
+
+
+def test_calibration_at_10ua():
+    print("test_model: error before and after a search at 10 uA from hand-made block figures")
+    runs = runs_at(10e-6)
+    found = model.calibration(runs, 10e-6)
+    untrimmed = model.terms(runs[10e-6], 10e-6)
+    calibrated = model.terms(runs[10e-6], 10e-6, offset_v=-0.08e-3)
+    assert found["step"] == pytest.approx(0.16e-3, rel=1e-12)
+    assert found["offset_sigma"] == pytest.approx(model.buffer_offset_sigma(FIRST_STAGE), rel=1e-12)
+    assert found["untrimmed_spread"] == pytest.approx(3 * found["offset_sigma"] / untrimmed["vout"], rel=1e-12)
+    assert found["calibrated_spread"] == pytest.approx(3 * 0.16e-3 / math.sqrt(12) / calibrated["vout"], rel=1e-12)
+
+    # the search trades the +0.1 mV offset for the residual's -0.08 mV on about 20 mV
+    assert found["calibrated"] - found["untrimmed"] == pytest.approx(-0.18e-3 / untrimmed["load_v"], rel=0.01)
+
+
+def test_low_end_figures():
+    figures = {name: float(value) for name, value in model.low_end_figures(runs_at(5e-6, 10e-6)).items()}
+
+    # VOUT halves from 10 to 5 uA, so the spread doubles
+    doubled = 2 * figures["model_untrimmed_3sigma_10ua_pct"]
+    assert figures["model_untrimmed_3sigma_5ua_pct"] == pytest.approx(doubled, rel=0.01)
+    for mode in ("untrimmed", "calibrated"):
+        worst = max(abs(figures[f"model_{mode}_error_{tag}_pct"]) + figures[f"model_{mode}_3sigma_{tag}_pct"]
+                    for tag in ("5ua", "10ua"))
+        assert figures[f"model_low_end_{mode}_pct"] == pytest.approx(worst, rel=1e-5)
+    assert figures["model_low_end_calibrated_pct"] < figures["model_low_end_untrimmed_pct"] / 10
+
+
+def test_calibration_figures_give_every_printed_line():
+    figures = model.calibration_figures(runs_at(100e-6), 100e-6)
+    assert set(model.CALIBRATION_LINES) <= set(figures)
+    assert float(figures["model_trim_step_mv"]) == pytest.approx(0.16, rel=1e-5)
+    assert float(figures["model_residual_sigma_mv"]) == pytest.approx(0.16 / math.sqrt(12), rel=1e-5)
+
+
 # Block bench runs
 
 def test_parse_figures():
@@ -156,6 +306,13 @@ def test_run_deck_missing_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, lines))
     with pytest.raises(model.ModelError, match=r"fold_dc.sp at 5 uA printed no 'load_ohm = number' line"):
         model.run_deck(tmp_path, "header.spice", "cells.spice", "fold", 5e-6)
+
+
+def test_run_deck_missing_first_stage(tmp_path, monkeypatch):
+    lines = "".join(f"{name} = 0.5\n" for name in model.FIGURES["buffer"] if name != "trim_sink_id_a")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, lines))
+    with pytest.raises(model.ModelError, match=r"buffer_dc.sp at 10 uA printed no 'trim_sink_id_a = number' line"):
+        model.run_deck(tmp_path, "header.spice", "cells.spice", "buffer", 10e-6)
 
 
 def test_run_deck_ngspice_error(tmp_path, monkeypatch):

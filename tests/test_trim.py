@@ -10,9 +10,20 @@ from . import printed
 CODES = np.arange(-64, 64)
 
 
-def write(path, code, offset, vcasn=0.77):
+# first stage with n UT = 60 mV, a 20 uA tail and 0.96 uA in XMtrim_sink, so that the model's step is 0.16 mV
+POINT = {"side_gm": 10e-6 / 0.06, "side_id": 10e-6, "tail_id": 20e-6, "sink_id": 0.96e-6}
+
+
+def write(path, code, offset, vcasn=0.77, point=None):
     printed.write(path, {"code": np.asarray(code, dtype=float), "offset_mv": np.asarray(offset, dtype=float),
                          "vcasn": np.full(len(code), vcasn)})
+    write_point(path.parent / "trim_point.dat", CODES, point or POINT)
+
+
+def write_point(path, code, point):
+    columns = {"code": np.asarray(code, dtype=float)}
+    columns.update({name: np.full(len(code), value, dtype=float) for name, value in point.items()})
+    printed.write(path, columns)
 
 
 def figures(text):
@@ -97,6 +108,61 @@ def test_dead_bias_reports_failing_figures(tmp_path, capsys):
     assert found["trim_step_max"] == 1000
 
 
+# Model's step
+
+def test_model_step_on_its_own_ramp(tmp_path, capsys):
+    print("test_trim: the model's step against a ramp of exactly that step")
+    write(tmp_path / "trim.dat", CODES, ramp())
+    trim.report(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["trim_model_step_mv"] == pytest.approx(0.16, rel=1e-9)
+    assert found["trim_step_mean"] == pytest.approx(0.16, rel=1e-9)
+    assert found["trim_model_diff_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_model_step_against_a_larger_step(tmp_path, capsys):
+    # the bench's steps 5 % larger put the model 4.76 % below, within the post's six printed digits
+    write(tmp_path / "trim.dat", CODES, ramp(step=0.168))
+    trim.report(tmp_path)
+    assert figures(capsys.readouterr().out)["trim_model_diff_pct"] == pytest.approx(100 * (0.16 / 0.168 - 1), rel=1e-5)
+
+
+def test_mean_step_spans_the_whole_range(tmp_path, capsys):
+    # a bow makes the end steps larger, and the mean step is the secant from -64 to 63
+    offsets = ramp(bow=0.1)
+    write(tmp_path / "trim.dat", CODES, offsets)
+    trim.report(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["trim_step_mean"] == pytest.approx((offsets[-1] - offsets[0]) / 127, rel=1e-5)
+    assert found["trim_model_diff_pct"] == pytest.approx(100 * (0.16 / found["trim_step_mean"] - 1), rel=1e-4)
+
+
+def test_model_step_reads_code_zero_only(tmp_path, capsys):
+    write(tmp_path / "trim.dat", CODES, ramp())
+
+    # double the tail everywhere except at code 0
+    point = {name: np.full(CODES.size, value) for name, value in POINT.items()}
+    point["tail_id"][CODES != 0] *= 2
+    columns = {"code": CODES.astype(float), **point}
+    printed.write(tmp_path / "trim_point.dat", columns)
+    trim.report(tmp_path)
+    assert figures(capsys.readouterr().out)["trim_model_step_mv"] == pytest.approx(0.16, rel=1e-9)
+
+
+def test_flat_sweep_fails_the_model_row(tmp_path, capsys):
+    write(tmp_path / "trim.dat", CODES, np.full(CODES.size, -0.03))
+    trim.report(tmp_path)
+    output = capsys.readouterr().out
+    assert "reported as failing" in output
+    assert figures(output)["trim_model_diff_pct"] == trim.FAILING_DIFF_PCT
+
+
+def test_dead_bias_fails_the_model_row(tmp_path, capsys):
+    write(tmp_path / "trim.dat", CODES, ramp(), vcasn=0.01)
+    trim.report(tmp_path)
+    assert figures(capsys.readouterr().out)["trim_model_diff_pct"] == trim.FAILING_DIFF_PCT
+
+
 # Broken input
 
 def test_missing_file(tmp_path):
@@ -127,3 +193,32 @@ def test_repeated_code(tmp_path):
 def test_fractional_code():
     with pytest.raises(ValueError, match="integer"):
         trim.offsets_by_code(CODES + 0.5, ramp())
+
+
+def test_missing_point_file(tmp_path, capsys):
+    print("test_trim: a sweep without its operating-point file")
+    write(tmp_path / "trim.dat", CODES, ramp())
+    (tmp_path / "trim_point.dat").unlink()
+    with pytest.raises(ValueError, match="trim_point.dat: no such file"):
+        trim.report(tmp_path)
+    assert "trim_model_diff_pct" not in capsys.readouterr().out
+
+
+def test_point_file_without_code_zero(tmp_path):
+    write(tmp_path / "trim.dat", CODES, ramp())
+    write_point(tmp_path / "trim_point.dat", CODES[CODES != 0], POINT)
+    with pytest.raises(ValueError, match="code 0 appears 0 times, not once"):
+        trim.report(tmp_path)
+
+
+def test_point_file_missing_a_column(tmp_path):
+    write(tmp_path / "trim.dat", CODES, ramp())
+    write_point(tmp_path / "trim_point.dat", CODES, {name: POINT[name] for name in ("side_gm", "side_id", "tail_id")})
+    with pytest.raises(ValueError, match="no vector 'sink_id'"):
+        trim.report(tmp_path)
+
+
+def test_point_file_with_a_dead_pair(tmp_path):
+    write(tmp_path / "trim.dat", CODES, ramp(), point=dict(POINT, side_gm=0.0))
+    with pytest.raises(ValueError, match="side_gm must be positive"):
+        trim.report(tmp_path)

@@ -72,6 +72,22 @@ let ti = i(vinj_b)/(1 - i(vinj_b))
 let loop_gain = db((tv*ti - 1)/(tv + ti + 2))
 echo "loop_gain_high_db = $&loop_gain"
 
+* first stage at LOAD's nominal level
+* The model takes the trim step and the offset sigma from these, the pair's gm and current on the INP side.
+let level = @iin[dc] * 2000
+set nominal_level = "$&level"
+alter vin dc = $nominal_level
+op
+let pair_gm = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[gm]
+let pair_id = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[id]
+let tail_id = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id]
+echo "pair_side_gm_s = $&pair_gm"
+echo "pair_side_id_a = $&pair_id"
+echo "tail_id_a = $&tail_id"
+echo "bottom_gm_s = $&@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]"
+echo "top_gm_s = $&@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]"
+echo "trim_sink_id_a = $&@m.xbuffer_a.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]"
+
 * design figures, which the model does not read
 if @vdesign[dc] < 0.5
   quit
