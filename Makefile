@@ -9,7 +9,7 @@ FRONT_END_BENCHES := transfer psrr wake supply noise stability startup
 SIGNOFF_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_105
 CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
 CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
-CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim cal_decision modes
+CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim trim_sign cal_decision modes
 FLOW_GDS := build/flow/results/sky130hd/aurim_cal/base/6_final.gds
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
