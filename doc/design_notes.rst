@@ -130,6 +130,9 @@ Calibrated chain spread at 100 uA
 Search clock too fast for the mixed-signal run
    The first cut of aurim_cal ran at 10 MHz with 40 clocks a bit. Every clock edge is an event that the analog solver must land on, so the mixed-signal search took 10,500 time points and 32 s a run at ss_1v62_m40 (cal_mixed). The fault that sets the bits LSB first runs that row's 15 samples one after another, about 8 minutes of CI. At 2 MHz with 10 clocks a bit, the bit is 5 us instead of 4 us, the time left for CMP after the synchronisers is 3.75 us in both cases, and a run takes 12 to 15 s with the same code and residual (-0.1306 mV at ss_1v62_m40). A time step limit of 100 ns in place of 20 ns changed no figure.
 
+Mixed-signal guard on the input current
+   The mixed-signal deck first refused a run whose input lay more than 10 % from 10 uA, and at ff_1v98_105 the bench's sense device gave 11.29 and 11.01 uA in samples 2 and 3, so the row read 1000 mV there although the search had ended at -0.012 and +0.020 mV (cal_mixed). Trimming the reference in an operating point before the transient, as cal_search does, left the logic unloaded: ngspice printed "mismatched XSPICE/co-simulator input counts: 6/0", because d_cosim loads the compiled logic only once a run, and every code stayed at 0. The guard now allows 20 %, which still refuses a macro that carries no current, and the search at ff_1v98_105 runs at 10.7 to 11.3 uA.
+
 Comparison read as a redirection
    In the mixed-signal deck's control block, ``let code = code + 2 ^ $bit * (level > $half)`` failed and left a file named ``0.9)`` in the run folder, because ngspice's control language reads ``>`` as an output redirection. The deck now compares with ``gt`` and ``lt``.
 
