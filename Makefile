@@ -133,7 +133,7 @@ linearity: venv netlist layout
 	python3 -m aurim.model --linearity-summary build/linearity
 
 # run the datasheet's sims into build/datasheet, then draw its curves and write its tables into doc/datasheet
-datasheet: venv netlist layout
+datasheet: venv netlist layout cosim
 	python3 -m aurim.datasheet
 
 clean:

@@ -151,7 +151,7 @@ make test
 | `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
 | `make corners` | runs every bench that is not sampled at the four crossing corners, outside CI, and writes doc/corners.rst with every row judged met or missed at each crossing |
 | `make linearity` | sweeps the model against the transistors from 5 to 200 uA at the three corners into build/linearity, outside CI |
-| `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first) |
+| `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first). `python3 -m aurim.datasheet --calibrated-only` runs and draws the calibrated mode's part alone, without either |
 | `make test` | runs the unit tests, then `make signoff` |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ |
 
