@@ -43,7 +43,7 @@ Pins
      - input, digital
      - Offset-trim code in two's complement, OT6 the sign. Code 0 adds no trim current. Static outside a search.
 
-Instantiate the macro as ``Xaurim IIN VOUT PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6 aurim`` after ``.include spice/aurim.spice``. Tie CAL low and OT to code 0 if the calibrated mode is not used. The README describes the calibrated mode. The curves and tables below come from the runs that the run table names, made before the wake at every input and the calibrated mode were added, and were not drawn again since. ``make datasheet`` draws them again.
+Instantiate the macro as ``Xaurim IIN VOUT PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6 aurim`` after ``.include spice/aurim.spice``. Tie CAL low and OT to code 0 if the calibrated mode is not used. The curves and tables of the section Calibrated mode come from runs of the present design. The other curves and tables come from the runs that the run table names, made before the wake at every input and the calibrated mode were added, and were not drawn again since. ``make datasheet`` draws them all again.
 
 Operating conditions
 --------------------
@@ -90,10 +90,120 @@ Loading VOUT
 
 The buffer is stable with 2 pF on VOUT, with a phase margin of at least 61.9 degrees at every corner and output level. It was designed and simulated only for a capacitive load. Its output stage sinks through a wide NMOS and sources about 40 uA at tt_1v80_27, so keep DC loads off VOUT.
 
-Trim
+Gain and offset
+~~~~~~~~~~~~~~~
+
+The macro does not trim its gain. The absolute transresistance carries the load's process spread and temperature coefficient, which the controller corrects from its ADC codes. Each part also carries the buffer's input offset, which weighs most at small currents. The calibrated mode measures the offset and cancels it with a 7-bit trim code, as the next section describes.
+
+Calibrated mode
+---------------
+
+While CAL is high and PD is low, the buffer's feedback from VOUT is broken, its two inputs are tied to LOAD, and its Miller branch is opened, so that its two stages work as an open-loop comparator. CMP then gives the sign of the buffer's offset at the code on OT0 to OT6. The search logic, aurim_cal, is a block of standard cells on the processor's always-on 1.8 V supply. It sets the code one bit at a time from CMP, MSB first, and when CAL falls the loop closes with the code held. Both inputs of the buffer see LOAD during the search, so the offset is found at the common-mode level of the current that flows at the time.
+
+When to search
+~~~~~~~~~~~~~~
+
+Search once after power-on, when RDY is high, and again whenever the die temperature has moved by 20 K or more since the last search. The trim step follows absolute temperature, so a code found at one temperature leaves part of the offset at another, about 7 % of it for 20 K. Do not search at every wake. aurim_cal holds its code while the macro is powered down, so the offset stays trimmed as soon as the macro wakes.
+
+VOUT is not valid during a search. CAL is high for 37 us, and after CAL falls VOUT needs the exit settling time given under Figures at three corners to come back within 1 %. aurim_cal raises DONE 2 us after CAL falls, which is longer than the exit settling at every corner, so VOUT is valid once DONE is high. A search takes 39 us from the first clock edge after START to DONE. With START 0.25 us before a clock edge it took 39.25 us from START to DONE (cal_mixed, 5 samples at each corner, mirror extracted).
+
+Logic ports
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - Search clock, 2 MHz.
+   * - RST_N
+     - input
+     - Active-low reset, asserted asynchronously and released synchronously to CLK. It sets the code to 0 and CAL, DONE and BUSY low.
+   * - START
+     - input
+     - Synchronous to CLK. A rising edge starts a search when the logic sees RDY high and PD low. A rising edge at any other time, or during a search, is ignored.
+   * - CMP
+     - input
+     - From the macro's CMP, through a two-stage synchroniser.
+   * - PD
+     - input
+     - The power-down signal that also drives the macro's PD, through a two-stage synchroniser. High refuses START and aborts a search.
+   * - RDY
+     - input
+     - From the macro's RDY, through a two-stage synchroniser. Low refuses START, and a fall aborts a search.
+   * - CAL
+     - output
+     - To the macro's CAL. High from the clock edge that takes START until the last bit is decided.
+   * - OT[6:0]
+     - output
+     - To OT0 to OT6. Trim code in two's complement, OT6 the sign. Outside a search it holds the last good code, which is 0 after reset.
+   * - DONE
+     - output
+     - Rises when a search has ended and stays high until the next search starts. Stays low after an abort.
+   * - BUSY
+     - output
+     - High from the clock edge that takes START until DONE rises or the search aborts.
+
+An abort drops CAL and BUSY, puts the last good code back on OT and leaves DONE low. Start a new search once RDY is high again.
+
+Timing
+~~~~~~
+
+.. image:: datasheet/search_timing.png
+
+The search of mismatch sample 1 at tt_1v80_27 with 10 uA in, with aurim_cal in d_cosim driving the transistor-level macro (cal_mixed, mirror extracted). PD falls at 0.5 us and START rises at 3 us. At the next clock edge the logic raises BUSY and CAL and tries code 0. Each later trial moves the code by 32, 16, 8, 4, 2 and 1 in turn, up when CMP was low and down when it was high, so the code goes 0, 32, 16, 8, 12, 10 and 9. The last decision keeps 9, where a high CMP would have left 8. VOUT swings between the rails while the loop is open and returns to LOAD after CAL falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Parameter of aurim_cal
+     - Value
+     - At 2 MHz
+   * - Clocks a bit (BIT_CLOCKS)
+     - 10
+     - 5 us
+   * - Clocks added before the first decision (ENTRY_CLOCKS)
+     - 4
+     - 2 us
+   * - Clocks from CAL falling to DONE (EXIT_CLOCKS)
+     - 4
+     - 2 us
+   * - CAL high, ENTRY_CLOCKS plus seven bits
+     - 74 clocks
+     - 37 us
+
+CMP passes a two-stage synchroniser, so it must decide within BIT_CLOCKS less two clocks of a new trial code, 4 us at 2 MHz, which is more than the slowest decision time under Figures at three corners. If you clock aurim_cal faster, raise BIT_CLOCKS so that this still holds, and keep EXIT_CLOCKS longer than the exit settling.
+
+Offset after the search
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/search_residual.png
+
+The buffer's offset at 10 uA in each of the 30 fixed-seed mismatch samples of cal_search at tt_1v80_27 (mirror extracted), before the search and after it with the loop closed at the code found. cal_search runs the same successive-approximation search on the transistors, with each decision an operating point. The search ends at the highest code at which CMP still reads a negative offset, so the residual lies within about one trim step and is negative on average.
+
+Figures at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet/calibration.rst
+
+The calibrated chain's spread is VOUT's error against IIN times each sample's own load value over 2.15. What is left after the search is the mirror's and the fold's gain spread, a single factor that the controller takes out with its gain correction.
+
+Transresistance against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet/temperature.rst
+
+The controller corrects the gain with one measurement of a known current at a known die temperature. At any other temperature it scales that gain by the ratio of the table's transistor figures at the two temperatures. Against 27 C the transresistance moves by -2.1 % at -40 C and by +3.4 % at 105 C at tt, and the change differs by about 0.1 % between the three processes, so one curve of the change serves every part. The change is the load's own temperature coefficient, within 0.2 %, since the mirror's and the fold's errors hardly move with temperature. The model agrees with the transistors within 0.01 % at every point.
+
+Runs
 ~~~~
 
-The macro has no trim yet. A trim DAC on the load and a digital search of the buffer's offset are planned. Until then the absolute transresistance carries the load's process spread, and each part carries the buffer's offset, whose sigma is 1.71 mV (0.85 % of VOUT at 100 uA, 8.5 % at 10 uA).
+.. include:: datasheet/calibration_runs.rst
 
 Electrical characteristics
 --------------------------
@@ -196,7 +306,7 @@ The model's block benches run the same subcircuits as the transistor benches, so
 Mismatch
 --------
 
-Over 30 fixed-seed mismatch samples at tt_1v80_27 (chain_mc and offset, mirror extracted), the spread of VOUT against each sample's own load value is 1.13 % at 100 uA and 8.7 % at 10 uA. The buffer's offset (1.71 mV sigma) gives most of it, then the mirror's ratio (0.41 %) and the fold's 1:1 copy (0.31 %). The project's stretch targets of 0.7 % and 4 % are not met, because the offset target of 0.7 mV would need an input pair about five times larger, which costs the buffer's phase margin at ff_1v98_105. The trim will take out the offset. The load's own value spreads by 0.92 %, which the trim will also take out.
+Over 30 fixed-seed mismatch samples at tt_1v80_27 (chain_mc and offset, mirror extracted), the spread of VOUT against each sample's own load value is 1.13 % at 100 uA and 8.7 % at 10 uA. The buffer's offset (1.71 mV sigma) gives most of it, then the mirror's ratio (0.41 %) and the fold's 1:1 copy (0.31 %). The project's stretch targets of 0.7 % and 4 % are not met, because the offset target of 0.7 mV would need an input pair about five times larger, which costs the buffer's phase margin at ff_1v98_105. The calibrated mode takes out the offset. The load's own value spreads by 0.92 %, which the controller's gain correction takes out.
 
 Crossing corners
 ----------------
