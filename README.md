@@ -55,7 +55,7 @@ PD rising or RDY falling during a search aborts it: CAL falls, OT returns to the
 
 ## Results
 
-The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25, with the mirror array extracted and every other block as its schematic. Every row is judged with CAL low and OT at code 0, except the rows of the calibrated mode. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27, and ratio_mismatch_corners runs the same seeds at ss_1v62_m40 and ff_1v98_105. A row marked as own is the project's, beyond the specification. The same rows at the four crossing corners are in doc/corners.rst.
+The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-25, with the mirror array extracted and every other block as its schematic. Every row is judged with CAL low and OT at code 0, except the rows of the calibrated mode. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27, and ratio_mismatch_corners runs the same seeds at ss_1v62_m40 and ff_1v98_105. A row marked as own is the project's, beyond the specification. The same rows at the four crossing corners are in doc/corners.rst, from a make corners run before the rows below were added. The rows on the sign step, the model's trim step, the search with its logic and the logic's testbench came after that run, and their figures come from `signoff sim` and `signoff run --only` runs of their benches on the same day, on the same netlists. The search with its logic runs its 5 samples at each of the three corners.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
@@ -80,13 +80,18 @@ The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clea
 | bias start-up, worst of PD step and two ramps | 5 us or less | 0.45 us | 0.57 us | 0.33 us |
 | trim step, smallest (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
 | trim step, largest (own row) | 0.25 mV or less | 0.160 mV | 0.142 mV | 0.173 mV |
+| trim step across the sign, smaller of -1 to 0 and 0 to 1 (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
 | trim range, smaller end (own row) | 6 mV or more | 10.06 mV | 8.92 mV | 10.87 mV |
+| model's trim step against the trim bench's mean step (own row) | within 5 % | -1.03 % | -0.95 % | -1.06 % |
 | CMP decision at 0.1 mV from the opposite side (own row) | 5 us or less | 1.69 us | 2.24 us | 0.99 us |
 | VOUT within 1 % after CAL falls, 100 uA (own row) | 2 us or less | 0.37 us | 0.57 us | 0.24 us |
 | CMP in power-down with CAL high (own row) | 0.18 V or less | 1.2e-08 V | 9.1e-09 V | 3.3e-08 V |
 | RDY in power-down with CAL high (own row) | 0.18 V or less | 5.5e-09 V | 3.6e-09 V | 2.1e-08 V |
 | VOUT 1.9 us after PD rises during CAL (own row) | 5 mV or less | -1.9e-05 mV | -1.5e-05 mV | -2.7e-05 mV |
 | buffer offset sigma (reported, target 0.7 mV) | none | 1.61 mV |  |  |
+| residual offset after the search with its logic, largest of 5 samples (own row) | 0.3 mV or less | 0.105 mV | 0.138 mV | 0.040 mV |
+| search from START to DONE with its logic, longest of 5 samples (own row) | 100 us or less | 39.25 us | 39.25 us | 39.25 us |
+| failed checks of the logic's testbench, 273 cases (own row) | none | 0 |  |  |
 | residual offset sigma after the search (own row) | 0.15 mV or less | 0.050 mV |  |  |
 | calibrated chain error sigma at 100 uA (own row) | 0.6 % or less | 0.587 % |  |  |
 | calibrated chain error sigma at 10 uA (own row) | 1.5 % or less | 0.77 % |  |  |
