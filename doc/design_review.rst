@@ -155,7 +155,7 @@ Findings and repairs
      - serious
      - The mixed-signal bench cal_mixed runs aurim_cal in d_cosim (Icarus) on the transistor-level macro at the three corners, with 5 fixed-seed samples at each, from START to DONE at the 2 MHz clock. The logic's testbench and the flow stay without corners, and the 30-sample statistics come from cal_search, the DC search on transistors.
      - run
-     - With 6 clocks a bit on a copy of the logic, which leaves CMP 1.75 us after its synchroniser, cal_mixed ended two of its five samples at ss_1v62_m40 one code below the code that 10 clocks find, with residuals of -0.231 and -0.190 mV against a step of 0.141 mV, and one sample at tt_1v80_27 one code above, at +0.061 mV. cal_mixed at every corner, rows cal_residual_max and cal_time: RESIDUAL_FIGURES. At tt_1v80_27 the five samples end on the same codes as cal_search's first five samples (9, -19, 3, -11 and -2) with residuals within 3 uV of its own. The planted fault cal_lsb_first, which sets the bits LSB first, leaves residuals of 0.71 to 4.47 mV at tt_1v80_27 and fails cal_residual_max, as well as 251 checks of the logic's testbench.
+     - With 6 clocks a bit on a copy of the logic, which leaves CMP 1.75 us after its synchroniser, cal_mixed ended two of its five samples at ss_1v62_m40 one code below the code that 10 clocks find, with residuals of -0.231 and -0.190 mV against a step of 0.141 mV, and one sample at tt_1v80_27 one code above, at +0.061 mV. cal_mixed at every corner, rows cal_residual_max and cal_time (``signoff sim`` of cal_mixed with its 5 samples at each corner): the largest residual is 0.105, 0.138 and 0.040 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 0.3 mV, and every search takes 39.25 us against 100 us. At tt_1v80_27 the five samples end on the same codes as cal_search's first five samples (9, -19, 3, -11 and -2) with residuals within 3 uV of its own. The planted fault cal_lsb_first, which sets the bits LSB first, leaves residuals of 0.71 to 4.47 mV at tt_1v80_27 and fails cal_residual_max, as well as 251 checks of the logic's testbench.
    * - R1
      - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
      - serious
