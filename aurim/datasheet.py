@@ -701,11 +701,15 @@ def write_runs(entries, layout):
     rows.append([f"``{layout}``", "the drawn mirror array",
                  "``make layout`` (layout/aurim_mirror.py, then layout/render.py)", "``build/gds/aurim_mirror.gds``",
                  layout_started, "drawn layout"])
-    lines = [RUNS_INTRO.format(generator=GENERATOR)]
-    lines += list_table(["Figure", "Shows", "Command", "Run folder", "Run started", "Netlist"], rows)
+    write_run_table(FIGURES / "runs.rst", RUNS_INTRO, "Figure", rows, entries)
+
+
+def write_run_table(path, intro, first, rows, entries):
+    """The table of runs behind a set of figures, then the rows that those runs missed."""
+    lines = [intro.format(generator=GENERATOR)]
+    lines += list_table([first, "Shows", "Command", "Run folder", "Run started", "Netlist"], rows)
     missed = [f"- ``{entry['folder']}``: {', '.join(entry['missed'])}" for entry in entries if entry.get("missed")]
     lines += ["", "Rows that a run above missed:", ""] + (missed or ["- none"])
-    path = FIGURES / "runs.rst"
     path.write_text("\n".join(lines) + "\n")
     say(f"wrote {path}")
 
@@ -880,13 +884,7 @@ def write_calibration_runs(entries):
     rows = [[", ".join(f"``{path}``" for path in entry["files"]), entry["shows"], f"``{entry['command']}``",
              f"``{entry['folder']}``", entry["started"], NETLISTS.get(entry["mirror"], entry["mirror"])]
             for entry in entries]
-    lines = [CALIBRATION_RUNS_INTRO.format(generator=GENERATOR)]
-    lines += list_table(["Figure or table", "Shows", "Command", "Run folder", "Run started", "Netlist"], rows)
-    missed = [f"- ``{entry['folder']}``: {', '.join(entry['missed'])}" for entry in entries if entry.get("missed")]
-    lines += ["", "Rows that a run above missed:", ""] + (missed or ["- none"])
-    path = FIGURES / "calibration_runs.rst"
-    path.write_text("\n".join(lines) + "\n")
-    say(f"wrote {path}")
+    write_run_table(FIGURES / "calibration_runs.rst", CALIBRATION_RUNS_INTRO, "Figure or table", rows, entries)
 
 
 def calibrated_mode(plt, runs):

@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 from aurim import budget, decks, matching
+from aurim.matching import _positive
 from aurim.measure import _number, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -142,13 +143,6 @@ def slope_error(iin_low, vout_low, iin_high, vout_high, load_ohm):
 
 
 # Calibrated mode
-
-def _positive(name, value):
-    value = _number(name, value)
-    if value <= 0:
-        raise ValueError(f"{name} must be positive, got {value}")
-    return value
-
 
 # n UT = I_side / gm_side, from the first stage's operating point
 def slope_voltage(side_current, side_gm):
