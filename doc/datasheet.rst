@@ -177,7 +177,7 @@ The search of mismatch sample 1 at tt_1v80_27 with 10 uA in, with aurim_cal in d
      - 74 clocks
      - 37 us
 
-CMP passes a two-stage synchroniser, so it must decide within BIT_CLOCKS less two clocks of a new trial code, 4 us at 2 MHz, which is more than the slowest decision time under Figures at three corners. If you clock aurim_cal faster, raise BIT_CLOCKS so that this still holds, and keep EXIT_CLOCKS longer than the exit settling.
+CMP passes a two-stage synchroniser, so it must decide within BIT_CLOCKS less two and a half clocks of a new trial code, 3.75 us at 2 MHz, which is more than the slowest decision time under Figures at three corners. The logic's testbench holds this with a comparator model that decides in 3.75 us. If you clock aurim_cal faster, raise BIT_CLOCKS so that this still holds, and keep EXIT_CLOCKS longer than the exit settling.
 
 Offset after the search
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -198,7 +198,7 @@ Transresistance against temperature
 
 .. include:: datasheet/temperature.rst
 
-The controller corrects the gain with one measurement of a known current at a known die temperature. At any other temperature it scales that gain by the ratio of the table's transistor figures at the two temperatures. Against 27 C the transresistance moves by -2.1 % at -40 C and by +3.4 % at 105 C at tt, and the change differs by about 0.1 % between the three processes, so one curve of the change serves every part. The change is the load's own temperature coefficient, within 0.2 %, since the mirror's and the fold's errors hardly move with temperature. The model agrees with the transistors within 0.01 % at every point.
+The controller corrects the gain with one measurement of a known current at a known die temperature. At any other temperature it scales that gain by the ratio of the table's transistor figures at the two temperatures. Against 27 C the transresistance moves by -2.1 % at -40 C and by +3.4 % at 105 C at tt, and the change differs by about 0.1 % between the three processes, so one curve of the change serves every part. The model agrees with the transistors within 0.01 % at every point.
 
 Runs
 ~~~~
