@@ -143,7 +143,7 @@ Findings and repairs
      - serious
      - The macro gets RDY, which rises once the bias runs and the clamp has opened, and is latched until PD rises. CAL is gated by PD inside the buffer, and CMP and RDY are low in power-down. aurim_cal takes PD and RDY through two-stage synchronisers, refuses START until RDY is high, aborts on PD rising or RDY falling, restores the last good code from a shadow register and leaves DONE low.
      - run
-     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws 0.0069 uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's testbench (logic, 273 cases) raises PD during the entry wait, bit 3, bit 0 and the exit wait, drops RDY with PD low during bit 3 and the exit wait, and presses START during power-down, with RDY low and at the cycle PD falls. Each case checks that CAL and BUSY fall, that OT returns to the last good code and that DONE stays low. The planted fault cal_ignores_pd, a search that runs on through power-down, shows the failing case itself: with PD raised in bit 0 the search ran on, stored code 19 where the last good code was 24 and raised DONE, and the testbench counts 17 failed checks.
+     - modes at every corner: with PD and CAL both high, CMP and RDY stay below 0.1 uV and VDDA draws 0.0069 uA at ff_1v98_105. PD rising during CAL pulls VOUT below 0.001 mV within 1.9 us. The logic's testbench (logic, 273 cases) raises PD during the entry wait, bit 3, bit 0 and the exit wait, drops RDY with PD low during bit 3 and the exit wait, and presses START during power-down, with RDY low and at the cycle PD falls. Each case checks that CAL and BUSY fall, that OT returns to the last good code and that DONE stays low. The planted fault cal_ignores_pd, a search that runs on through power-down, shows the failing case itself: after PD rose in bit 0, the testbench expected the last good code, 24, with DONE low, and found code 19 with DONE high. It counts 17 failed checks.
    * - 21
      - The 5 uA wake did not close: SENSE charged from 0 V on 5 uA, X came down from VDDA on 2.3 uA, and VOUT settled 6.33 us after PD fell at ss_1v62_m40 and not at all within 16 us at ff_1v98_m40 and sf_1v62_m40.
      - serious
