@@ -207,3 +207,7 @@ Every operating point from scratch
 
 Sign fault run too long for CI
    The planted fault that steers the DAC's sign path the wrong way was judged on trim_step_min, whose bench steps 128 codes, and a fault's run takes its row's corners one after another, about 470 s. The fault is now judged on trim_sign_step, a bench of three codes across the sign, where the fault reads -0.159 mV at tt_1v80_27 against at least 0.1 mV. trim_step_min still gates every corner and fails under the same patch, since the sign step is one of its steps.
+
+Model fault patch out of date
+   Once the model took an optional offset for the calibrated figures, the planted fault that flips the buffer term's sign no longer applied, since its context lines had changed, and the sign-off's fault check stopped with "1 out of 1 hunk FAILED" on a clean clone. The patch is written again against the present model. On a copy it fails buffer_term_diff at ff_1v98_105 (0.069 % against 0.03 %) and low_current_diff at tt_1v80_27 and ff_1v98_105, as before.
+
