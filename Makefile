@@ -73,10 +73,10 @@ calibrate: venv netlist layout cosim
 	$(SIM) cal_mixed --corner $(CORNER)
 
 # the test command: the unit tests and the whole sign-off, side by side
-test: venv netlist layout cosim
+test:
 	$(MAKE) --no-print-directory -j2 pytest signoff
 
-pytest: venv netlist layout cosim
+pytest: venv netlist layout
 	python3 -m pytest -q tests
 
 signoff: venv netlist layout cosim

@@ -259,7 +259,7 @@ def cal_decision(folder):
 
 
 def cal_mixed(folder):
-    """Refuse a run whose logic never ran, then print when the search began and the longest bit."""
+    """Refuse a run whose logic never ran, then print BUSY's delay after START and how long CAL was high."""
     log = (folder / "run.log").read_text(errors="replace")
     if COSIM_MISMATCH in log:
         raise SystemExit(f"the logic was not loaded ({COSIM_MISMATCH!r} in run.log), so its outputs stayed at 0")
