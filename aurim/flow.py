@@ -16,9 +16,6 @@ MEASURE = ROOT / "flow" / "measure.tcl"
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 THREADS = 2
 
-# a step that runs this long has hung; the whole flow takes under two minutes
-STEP_TIMEOUT_S = 900
-
 # figures that every corner's session prints, and the layout's, which the slow corner's session adds
 CORNER_FIGURES = ("setup_slack_s", "hold_slack_s", "slew_violations", "cap_violations", "fanout_violations")
 LAYOUT_FIGURES = ("antenna_violations", "cells", "fill", "tap", "decap")
@@ -72,25 +69,22 @@ def flow_variables(text, names):
 
 def read_variables(work, names):
     result = subprocess.run(make_command(work, *(f"print-{name}" for name in names)), capture_output=True,
-                            text=True, env=make_environment(), timeout=120)
+                            text=True, env=make_environment())
     if result.returncode != 0:
         raise RuntimeError(f"the flow's make could not read {CONFIG}:\n{result.stderr[-2000:]}")
     return flow_variables(result.stdout, names)
 
 
 def run_steps(work, log):
-    """Run the flow's steps in order, each with its own time-out, into one log."""
+    """Run the flow's steps in order into one log."""
     with log.open("w") as stream:
         for step in STEPS:
             start = time.monotonic()
             print(f"flow: {step}", flush=True)
             stream.write(f"flow: make {step}\n")
             stream.flush()
-            try:
-                result = subprocess.run(make_command(work, step), stdout=stream, stderr=subprocess.STDOUT,
-                                        env=make_environment(), timeout=STEP_TIMEOUT_S)
-            except subprocess.TimeoutExpired:
-                raise RuntimeError(f"make {step} ran past {STEP_TIMEOUT_S} s; see {log}")
+            result = subprocess.run(make_command(work, step), stdout=stream, stderr=subprocess.STDOUT,
+                                    env=make_environment())
             if result.returncode != 0:
                 tail = log.read_text(errors="replace").splitlines()[-30:]
                 raise RuntimeError(f"make {step} ended with status {result.returncode}; see {log}\n" + "\n".join(tail))
@@ -163,7 +157,7 @@ def measure_corner(work, corner, liberty, results, layout):
                        MEASURE_SDC=str(SDC), MEASURE_LAYOUT="1" if layout else "0")
     log = work / f"measure_{corner}.log"
     command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", str(THREADS), str(MEASURE)]
-    result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
