@@ -1,0 +1,1 @@
+"""AURIM layout scripts"""
