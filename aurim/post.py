@@ -190,10 +190,13 @@ BAND_HZ = (1e6, 100e6)
 
 
 def psrr(folder):
-    data = wrdata.read(folder / "psrr.dat", ["frequency", "vout_db"])
+    data = wrdata.read(folder / "psrr.dat", ["frequency", "vout_db", "load_db"])
     worst, frequency = measure.band_minimum(data["frequency"].real, -data["vout_db"].real, *BAND_HZ)
     say("psrr_band_worst_db", worst)
     say("psrr_band_worst_mhz", frequency / 1e6)
+    worst, frequency = measure.band_minimum(data["frequency"].real, -data["load_db"].real, *BAND_HZ)
+    say("load_band_worst_db", worst)
+    say("load_band_worst_mhz", frequency / 1e6)
 
 
 

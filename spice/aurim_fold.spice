@@ -27,12 +27,37 @@ XCD X VCASP PA VDDA sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=
 XCO LOAD VCASP PB VDDA sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ W 25 keeps the LOAD junction small
 
 * supply feedthrough cancellation
-* X follows VDDA, so its capacitance to VSS draws a ripple current that the mains copy into LOAD.
-* PB follows VDDA the same way, and this branch draws a matching current out of the output side
-* before it reaches LOAD. The resistor rolls the branch off above the fold's own pole near
-* 10 MHz, where the copy at X has stopped, so the 100 MHz rejection is kept.
-XCcancel PBC VSS sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF, about two thirds of X's own to VSS, so it never over-cancels
-XRcancel PB PBC VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ about 95 kohm, 11 MHz with the capacitor
+* X follows VDDA, so its capacitance to nodes that do not (mostly the array's NMOS drain
+* junctions and overlap) draws a ripple current that the mains copy into LOAD through the
+* fold's own pole. PB follows VDDA the same way, and this branch draws a matching current out
+* of the output side before it reaches LOAD: XRC in series with NMOS junctions of the array's
+* kind. XRC runs in the fold's own bias, so its conductance tracks the mains' gm and the
+* branch's pole follows the fold's pole over corners and temperature.
+XRC PBC VCASP PB VDDA sky130_fd_pr__pfet_01v8 L=1 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58  $ W 11: best fit of the fold's pole at ss, tt and ff (W 8 to 16 tried)
+XCX0 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ drain and source both on PBC, no DC path: 20 of these match the array outputs' junctions and overlap on X
+XCX1 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX2 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX3 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX4 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX5 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX6 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX7 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX8 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX9 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX10 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX11 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX12 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX13 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX14 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX15 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX16 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX17 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX18 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCX19 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* LOAD filter
+* What the cancellation leaves near 40 MHz falls by the load's own pole with this capacitor.
+XCF LOAD VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 4 pF: 2 pF left ss at 27.6 dB; with the load near 9 MHz
 
 * power-down pull-up
 XSW X PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long: off-state leakage into X stays at pA

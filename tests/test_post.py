@@ -231,11 +231,15 @@ def test_startup_dead_bias_reports_run_length(tmp_path, capsys):
 def test_psrr_band_reads_notch(tmp_path, capsys):
     frequency = np.logspace(5, np.log10(2e8), 300)
     rejection = 50.0 - 28.0 * np.exp(-np.log10(frequency / 20e6) ** 2 / 0.02)
-    write(tmp_path / "psrr.dat", {"frequency": frequency, "vout_db": -rejection, "vout_phase_deg": 0.0 * frequency})
+    load = 48.0 - 20.0 * np.exp(-np.log10(frequency / 40e6) ** 2 / 0.02)
+    write(tmp_path / "psrr.dat", {"frequency": frequency, "vout_db": -rejection, "vout_phase_deg": 0.0 * frequency,
+                                  "load_db": -load})
     post.psrr(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["psrr_band_worst_db"] == [pytest.approx(22.0, abs=0.05)]
     assert found["psrr_band_worst_mhz"] == [pytest.approx(20.0, rel=0.03)]
+    assert found["load_band_worst_db"] == [pytest.approx(28.0, abs=0.05)]
+    assert found["load_band_worst_mhz"] == [pytest.approx(40.0, rel=0.03)]
 
 
 def test_psrr_band_needs_its_file(tmp_path):
@@ -245,7 +249,8 @@ def test_psrr_band_needs_its_file(tmp_path):
 
 def test_psrr_band_refuses_short_sweep(tmp_path):
     frequency = np.logspace(5, 7, 50)
-    write(tmp_path / "psrr.dat", {"frequency": frequency, "vout_db": -40.0 + 0.0 * frequency})
+    write(tmp_path / "psrr.dat", {"frequency": frequency, "vout_db": -40.0 + 0.0 * frequency,
+                                  "load_db": -40.0 + 0.0 * frequency})
     with pytest.raises(ValueError, match="outside"):
         post.psrr(tmp_path)
 
