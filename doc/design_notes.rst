@@ -34,7 +34,10 @@ Rejection lost with the array extracted
    With the mirror extracted (63 fF on OUT, of which 45 fF to VSS) and an estimated 40 fF at X for the route to the fold, the rejection at 1 MHz fell to 41.0 dB at ss_1v62_m40 (psrr, mirror extracted), below the 42 dB that the design keeps. The fold copies into LOAD the ripple current that X's capacitance to VSS draws. A 150 fF MIM capacitor in series with about 95 kohm now hangs from PB, the output main's drain, which follows VDDA like X, and draws a matching current out of the output side. The resistor rolls the branch off near 11 MHz, where the fold stops copying, because a plain capacitor took the 100 MHz rejection at ff_1v98_105 down to 18.3 dB. The capacitor is about two thirds of X's own, so the branch never over-cancels, and the result holds with the route estimate anywhere from 0 to 80 fF (50.1 to 58.3 dB at ff_1v98_105). Rejection now reads 47.9, 51.7 and 53.3 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted).
 
 Rejection hole between 1 and 100 MHz
-   The worst rejection from 1 to 100 MHz fell to 20.2 dB near 42 MHz at ss_1v62_m40 (psrr, mirror extracted), with VDDA to LOAD at -20.6 dB at 20 MHz while X followed VDDA within 0.16 dB. X's capacitance to nodes that do not follow VDDA, measured in a deck outside CI as the current that the fold copies into LOAD with no cancellation, was 285, 239 and 218 fF at ss_1v62_m40, tt_1v80_27 and ff_1v98_105, about 200, 166 and 147 fF of it the array's OUT. The fold's pole sat near 16.6, 13.8 and 12.1 MHz, while the poly resistor of the old cancellation rolled off near 11 MHz at every corner, so nothing cancelled the copy between the two. The buffer's own share was small: with LOAD held from a clean source (deck outside CI) VDDA to VOUT read -33.4, -43.6 and -52 dB at its worst. Three attempts were recorded, each as the worst VDDA to VOUT from 1 to 100 MHz at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted). A PMOS resistor in the fold's own bias (gate VCASP, from PB), whose conductance tracks the mains' gm, in series with 40 NMOS junction replicas of the array's output cascodes, gave 18.7, 22.8 and 25.0 dB at W = 1 um, 21.6, 25.8 and 25.0 dB at W = 8 um and 23.4, 25.0 and 22.7 dB at W = 16 um, which over-cancels at 100 MHz. One RC cannot follow the fold's response closely enough and leaves about 5 uS of residual. The same branch at W = 8 um with a 2 pF MIM from LOAD to VSS gave 27.6, 28.6 and 28.7 dB, and with 4 pF 31.0, 31.6 and 31.1 dB. The design keeps the PMOS at W = 11 um L = 1 um, 20 replicas with drain and source both on the branch node (no DC path, the same junction and overlap per replica as the array's output cascodes give X), and 4 pF on LOAD, which together with the 4.3 kohm load puts a pole near 9 MHz after the fold. The worst rejection is 31.1, 33.1 and 32.1 dB, the 1 MHz rejection 60.2, 59.9 and 60.3 dB and the 100 MHz rejection 33.8, 37.1 and 35.5 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted, fold schematic). The wake at 5 and 100 uA, the phase margin, the slope and the noise were run again at the same three corners and stay met.
+   The worst rejection from 1 to 100 MHz fell to 20.2 dB near 42 MHz at ss_1v62_m40 (psrr, mirror extracted), with VDDA to LOAD at -20.6 dB at 20 MHz while X followed VDDA within 0.16 dB. X's capacitance to nodes that do not follow VDDA, measured in a deck outside CI as the current that the fold copies into LOAD with no cancellation, was 285, 239 and 218 fF at ss_1v62_m40, tt_1v80_27 and ff_1v98_105, about 200, 166 and 147 fF of it the array's OUT. The fold's pole sat near 16.6, 13.8 and 12.1 MHz, while the poly resistor of the old cancellation rolled off near 11 MHz at every corner, so nothing cancelled the copy between the two. The buffer's own share was small: with LOAD held from a clean source (deck outside CI) VDDA to VOUT read -33.4, -43.6 and -52 dB at its worst. Three attempts were recorded, each as the worst VDDA to VOUT from 1 to 100 MHz at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted). A PMOS resistor in the fold's own bias (gate VCASP, from PB), whose conductance tracks the mains' gm, in series with 40 NMOS junction replicas of the array's output cascodes, gave 18.7, 22.8 and 25.0 dB at W = 1 um, 21.6, 25.8 and 25.0 dB at W = 8 um and 23.4, 25.0 and 22.7 dB at W = 16 um, which over-cancels at 100 MHz. One RC cannot follow the fold's response closely enough and leaves about 5 uS of residual. The same branch at W = 8 um with a 2 pF MIM from LOAD to VSS gave 27.6, 28.6 and 28.7 dB, and with 4 pF 31.0, 31.6 and 31.1 dB. The design keeps the PMOS at W = 11 um L = 1 um, 20 replicas with drain and source both on the branch node (no DC path, the same junction and overlap per replica as the array's output cascodes give X), and 4 pF on LOAD, which together with the 4.3 kohm load puts a pole near 9 MHz after the fold. The worst rejection is 31.1, 33.1 and 32.1 dB, the 1 MHz rejection 60.2, 59.9 and 60.3 dB and the 100 MHz rejection 33.7, 37.1 and 35.5 dB at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (psrr, mirror extracted, fold schematic). The phase margin, the slope and the noise were run again at the same three corners and stay met, and the wake is the next entry.
+
+Slow wake from the cancellation branch
+   With the branch of the rejection fix in place, the wake at 100 uA took 1.08 us at tt_1v80_27 against 0.29 us before (wake). LOAD sat 1.2 % low from 0.2 to 1 us after PD fell and then stepped to its level. In power-down VCASP rises to VDDA and turns the branch's PMOS off, so the branch node discharged to about 40 mV, and after the wake it charged by 1.4 V through the PMOS, whose current the output main took from LOAD (a copy of the wake bench outside CI that saves the fold's inner nodes). A small PMOS gated by PD_B now holds the branch node at VDDA in power-down, so that at wake it falls only 0.3 V through the PMOS in its linear region. The wake at 100 uA is 0.49, 0.30 and 0.25 us and at 5 uA 1.57, 1.01 and 0.94 us at ss_1v62_m40, tt_1v80_27 and ff_1v98_105 (wake, mirror extracted, fold schematic), against 0.44, 0.29 and 0.25 us and 1.56, 1.03 and 1.01 us before the rejection fix.
 
 Buffer
 ------

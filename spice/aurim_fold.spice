@@ -54,6 +54,7 @@ XCX16 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd
 XCX17 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCX18 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCX19 PBC VSS PBC VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPC PBC PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks PBC at VDDA in power-down, so that at wake it falls 0.3 V through XRC rather than charging from VSS out of LOAD's current
 
 * LOAD filter
 * What the cancellation leaves near 40 MHz falls by the load's own pole with this capacitor.
