@@ -29,6 +29,19 @@ Vx_forced out_forced x_forced 0
 Xfold_forced x_forced load_forced vcasp_forced pd_b_forced vbp_forced hold_forced vdda 0 aurim_fold
 Vforce load_forced 0 {vforce}
 
+* replicas for the headroom
+* Copy the fold's nodes into a bench replica of a main and a cascode finger, because the
+* drawn fold's own devices are renumbered and cannot be probed.
+Ex_copy x_copy 0 x 0 1
+Epa_copy pa_copy 0 xfold.pa 0 1
+Epb_copy pb_copy 0 xfold.pb 0 1
+Eload_copy load_copy 0 load 0 1
+Evcasp_copy vcasp_copy 0 vcasp 0 1
+XMmain_diode pa_copy x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMmain_output pb_copy x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMcascode_diode x_copy vcasp_copy pa_copy vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMcascode_output load_copy vcasp_copy pb_copy vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
 .option method=gear
 
 .control
@@ -71,7 +84,7 @@ if @vdesign[dc] < 0.5
 end
 
 * gain and its threshold-mismatch sigma at 5, 100 and 200 uA in
-* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 1400 um^2 each.
+* The sigma takes the output mains' gm/I, 5.86 mV um and two mains of 1400 um^2 each.
 set levels = ( 5u 100u 200u )
 set tags = ( low mid full )
 setplot const
@@ -81,20 +94,41 @@ while k <= 3
   set tag = $tags[$&k]
   alterparam iin = $level
   reset
+
+  * take the output mains' gm/I from the input 2 % below and above its level
+  let current = @iin[dc] * 0.98
+  alter Iin dc = $&current
+  op
+  let value = ln(i(vm))
+  set log_low = "$&value"
+  let value = v(vdda) - v(x)
+  set gate_low = "$&value"
+  let current = @iin[dc] / 0.98 * 1.02
+  alter Iin dc = $&current
+  op
+  let value = ln(i(vm))
+  set log_high = "$&value"
+  let value = v(vdda) - v(x)
+  set gate_high = "$&value"
+
+  * return to the level itself
+  let current = @iin[dc] / 1.02
+  alter Iin dc = $&current
   op
   let gain_pct = (i(vm) / -i(vx) - 1) * 100
-  let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
+  let gm_id = ($log_high - $log_low) / ($gate_high - $gate_low)
+  let sigma_pct = gm_id*5.86e-3/sqrt(700)*100
   echo "gain_error_{$tag}_pct = $&gain_pct"
   echo "gain_sigma_{$tag}_pct = $&sigma_pct"
   let k = k + 1
 end
 
-* headroom at full scale, 200 uA in and 93 uA at X
+* headroom at full scale, 200 uA in and 93 uA at X, with VDSAT from the replicas
 let vx_v = v(x)
-let main_diode_mv = (v(vdda) - v(xfold.pa) - abs(@m.xfold.xmd1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let main_output_mv = (v(vdda) - v(xfold.pb) - abs(@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_diode_mv = (v(xfold.pa) - v(x) - abs(@m.xfold.xcd.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_output_mv = (v(xfold.pb) - v(load) - abs(@m.xfold.xco.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let main_diode_mv = (v(vdda) - v(xfold.pa) - abs(@m.xmmain_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let main_output_mv = (v(vdda) - v(xfold.pb) - abs(@m.xmmain_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let cascode_diode_mv = (v(xfold.pa) - v(x) - abs(@m.xmcascode_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let cascode_output_mv = (v(xfold.pb) - v(load) - abs(@m.xmcascode_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 echo "vx_93u_v = $&vx_v"
 echo "main_diode_margin_mv = $&main_diode_mv"
 echo "main_output_margin_mv = $&main_output_mv"
