@@ -165,7 +165,7 @@ def wake(folder):
 
 def startup(folder):
     for case in ("pd", "ramp1us", "ramp100us"):
-        data = wrdata.read(folder / f"startup_{case}.dat", ["time", "vdda", "pd", "bias", "injector"])
+        data = wrdata.read(folder / f"startup_{case}.dat", ["time", "vdda", "pd", "bias"])
         time, bias = data["time"], data["bias"]
 
         # count from the PD edge or the end of the supply ramp
@@ -176,7 +176,6 @@ def startup(folder):
             start = float(time[np.nonzero(np.abs(vdda - vdda[-1]) <= 1e-6)[0][0]])
         final = float(bias[-1])
         say(f"bias_final_{case}_ua", final * 1e6)
-        say(f"injector_final_{case}_ua", float(data["injector"][-1]) * 1e6)
         if final < BIAS_FLOOR_A:
             print(f"bias current ends at {final * 1e6:.3g} uA, below {BIAS_FLOOR_A * 1e6:.3g} uA, so start_us is the run length")
             say("start_us", (time[-1] - start) * 1e6)

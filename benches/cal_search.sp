@@ -14,7 +14,7 @@ Xpd pdin pd vdig pd_driver
 Iref ref 0 10u
 Xsense sensed ref domain sense_source
 Vin sensed sense 0
-Xopen sense out x fold load load vout vout pd vdda 0 cal cmp rdy ot0 ot1 ot2 ot3 ot4 ot5 ot6 aurim_open
+Xopen sense out x fold load load vout vout ibias ibias pd vdda 0 cal cmp rdy ot0 ot1 ot2 ot3 ot4 ot5 ot6 aurim_open
 Vmirror out x 0
 Vload fold load 0
 Xadc vout adc_load

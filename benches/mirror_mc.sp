@@ -14,7 +14,7 @@ Xpd pdin pd vdig pd_driver
 Iref ref 0 100u
 Xsense sensed ref domain sense_source
 Vin sensed sense 0
-Xopen sense out x load load load vout vout pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
+Xopen sense out x load load load vout vout ibias ibias pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
 Vmeter out x 0
 Xadc vout adc_load
 

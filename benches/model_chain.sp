@@ -9,7 +9,7 @@ Iin 0 sensed {iin}
 Vin sensed sense 0
 
 * whole front end, mirror output and load current metered
-Xopen sense out x fold load load vout vout 0 vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
+Xopen sense out x fold load load vout vout ibias ibias 0 vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
 Vmirror out x 0
 Vload fold load 0
 
@@ -26,7 +26,7 @@ echo "iin_a = $&iin"
 echo "sense_v = $&v(sense)"
 echo "vcasn_v = $&v(xopen.vcasn)"
 echo "x_v = $&v(x)"
-echo "ibias_v = $&v(xopen.ibias)"
+echo "ibias_v = $&v(ibias)"
 echo "vcasp_v = $&v(xopen.vcasp)"
 echo "load_v = $&v(load)"
 echo "vout_v = $&v(vout)"

@@ -19,13 +19,13 @@ Xsense_b sensed_b ref_b domain sense_source
 Vin_b sensed_b iin_b 0
 
 * twin with voltage injection at INN
-Xopen_a iin_a x_a x_a load_a load_a inp_a out_a inn_a pd vdda 0 0 cmp_a rdy_a 0 0 0 0 0 0 0 aurim_open
+Xopen_a iin_a x_a x_a load_a load_a inp_a out_a inn_a ibias_a ibias_a pd vdda 0 0 cmp_a rdy_a 0 0 0 0 0 0 0 aurim_open
 Vshift_a inp_a load_a 0
 Vinj_a inn_a out_a dc 0 ac 1
 Xadc_a out_a adc_load
 
 * twin with current injection at INN
-Xopen_b iin_b x_b x_b load_b load_b inp_b out_b inn_b pd vdda 0 0 cmp_b rdy_b 0 0 0 0 0 0 0 aurim_open
+Xopen_b iin_b x_b x_b load_b load_b inp_b out_b inn_b ibias_b ibias_b pd vdda 0 0 cmp_b rdy_b 0 0 0 0 0 0 0 aurim_open
 Vshift_b inp_b load_b 0
 Vinj_b inn_b out_b dc 0 ac 0
 Iinj_b 0 inn_b dc 0 ac 1

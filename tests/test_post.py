@@ -207,7 +207,7 @@ def startup_files(folder, final_a, tau=0.1e-6):
         vdda = np.clip(time / edge, 0.0, 1.0) * 1.8 if case != "pd" else 1.8 * np.ones_like(time)
         pd = np.where(time < edge, 1.8, 0.0) if case == "pd" else np.zeros_like(time)
         bias = final_a * (1.0 - np.exp(-np.maximum(time - edge, 0.0) / tau))
-        write(folder / f"startup_{case}.dat", {"time": time, "vdda": vdda, "pd": pd, "bias": bias, "injector": 0.0 * time})
+        write(folder / f"startup_{case}.dat", {"time": time, "vdda": vdda, "pd": pd, "bias": bias})
 
 
 def test_startup_settles(tmp_path, capsys):

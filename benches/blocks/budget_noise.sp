@@ -20,7 +20,7 @@ Rsource domain iin_src 150k noisy=0
 Vin iin_src sense 0
 
 * whole chain, mirror and fold outputs metered
-Xopen sense out x fold load load vout vout pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
+Xopen sense out x fold load load vout vout ibias ibias pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
 Vmirror out x 0
 Vfold fold load 0
 Xadc vout adc_load

@@ -18,7 +18,7 @@ Vpd pd 0 0
 Iref ref 0 {iin}
 Xsense sensed ref domain sense_source
 Vin sensed sense 0
-Xopen sense out x load load load vout vout pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
+Xopen sense out x load load load vout vout ibias ibias pd vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open
 Vmirror out x 0
 Xadc vout adc_load
 

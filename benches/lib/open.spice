@@ -1,11 +1,12 @@
 * AURIM with its inner joins brought out
 * The same blocks as the top level, with the mirror output, the fold output, the buffer
-* input and the buffer feedback as ports, so that a bench can meter or break them.
-.subckt aurim_open IIN OUT X FOLD LOAD INP VOUT INN PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6
-Xbias PD TRACK VCASN VCASP IBIAS PD_BUF PD_B CLAMP RDY IIN VBP HOLD VDDA VSS aurim_bias
+* input, the buffer feedback and both ends of the bias line as ports, so that a bench can
+* meter or break them.
+.subckt aurim_open IIN OUT X FOLD LOAD INP VOUT INN IBIAS_SINK IBIAS_SOURCE PD VDDA VSS CAL CMP RDY OT0 OT1 OT2 OT3 OT4 OT5 OT6
+Xbias PD TRACK VCASN VCASP IBIAS_SINK PD_BUF PD_B CLAMP RDY IIN VBP HOLD VDDA VSS aurim_bias
 Xmirror IIN OUT TRACK VCASN CLAMP VSS aurim_mirror
 Xfold X FOLD VCASP PD_B VBP HOLD VDDA VSS aurim_fold
 CWX X VSS 40f  $ estimated route from the array to the fold and the fold's gate wiring
 Xload LOAD VSS aurim_load
-Xbuffer INP INN VOUT IBIAS PD_BUF PD_B CAL CMP OT0 OT1 OT2 OT3 OT4 OT5 OT6 VDDA VSS aurim_buffer
+Xbuffer INP INN VOUT IBIAS_SOURCE PD_BUF PD_B CAL CMP OT0 OT1 OT2 OT3 OT4 OT5 OT6 VDDA VSS aurim_buffer
 .ends
