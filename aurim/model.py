@@ -19,6 +19,7 @@ BLOCKS = {
     "mirror": "benches/blocks/mirror_dc.sp",
     "fold": "benches/blocks/fold_dc.sp",
     "buffer": "benches/blocks/buffer_dc.sp",
+    "first_stage": "benches/blocks/buffer_dc.sp",
     "chain": "benches/model_chain.sp",
 }
 FIGURES = {
@@ -27,11 +28,16 @@ FIGURES = {
     "fold": ["sense_v", "vcasn_v", "x_v", "forced_x_v", "vcasp_v", "pa_v", "pb_v", "load_v", "load_ohm",
              "load_low_v", "gain_error_load_low_pct", "load_high_v", "gain_error_load_high_pct"],
     "buffer": ["sense_v", "vcasn_v", "ibias_v", "twin_ibias_v", "inp_low_v", "offset_low_mv",
-               "loop_gain_low_db", "inp_high_v", "offset_high_mv", "loop_gain_high_db", "pair_side_gm_s",
-               "pair_side_id_a", "tail_id_a", "bottom_gm_s", "top_gm_s", "trim_sink_id_a"],
+               "loop_gain_low_db", "inp_high_v", "offset_high_mv", "loop_gain_high_db"],
+    "first_stage": ["pair_side_gm_s", "pair_side_id_a", "tail_id_a", "bottom_gm_s", "top_gm_s", "trim_sink_id_a"],
     "chain": ["iin_a", "sense_v", "vcasn_v", "x_v", "ibias_v", "load_v", "vout_v", "load_ohm",
               "mirror_error_pct", "fold_error_pct", "buffer_error_pct", "chain_error_pct"],
 }
+
+# Blocks whose bench reads their devices, and so runs on their schematic with these settings
+# Extraction adds capacitance only, so the schematic's DC operating point is the drawn cell's.
+SCHEMATIC = {"first_stage": ("aurim_buffer",)}
+SETTINGS = {"first_stage": {"device_figures": 1}}
 
 # Each block bench node against the whole chain: (block, its figure, the chain's figure)
 JOINS = [
@@ -272,25 +278,48 @@ def run_deck(folder, header, netlist, block, iin):
     name = f"{block}_{iin * 1e6:.6g}ua".replace(".", "p")
     deck = folder / f"{name}.sp"
     try:
-        deck.write_text(decks.block_deck(ROOT / BLOCKS[block], header, netlist, iin))
+        deck.write_text(decks.block_deck(ROOT / BLOCKS[block], header, netlist, iin, SETTINGS.get(block)))
         output = decks.run(deck, folder / f"{name}.log")
     except decks.DeckError as error:
         raise ModelError(str(error)) from None
     return parse_figures(output, FIGURES[block], f"{BLOCKS[block]} at {iin * 1e6:.6g} uA")
 
 
+def block_netlists(folder, netlist):
+    """The run's cells for each block, with the cells whose devices a block reads taken from their schematics."""
+    found = {}
+    for block in BLOCKS:
+        cells = SCHEMATIC.get(block, ())
+        if not cells:
+            found[block] = netlist
+            continue
+        try:
+            found[block] = decks.with_schematic(netlist, cells, folder / f"cells_{block}.spice")
+        except (decks.DeckError, OSError) as error:
+            raise ModelError(str(error)) from None
+        print(f"model: {block} from {BLOCKS[block]} reads the devices of the schematic {', '.join(cells)}, "
+              "since extraction adds capacitance only and moves no DC point", flush=True)
+    return found
+
+
 def run_blocks(folder, header, netlist, currents, chain=True):
-    """Every block bench, and the chain when asked, at every current; two ngspice runs at a time."""
+    """Every block bench, and the chain when asked, at every current; two ngspice runs at a time.
+
+    The buffer's first stage joins the buffer's own figures.
+    """
     blocks = list(BLOCKS) if chain else [name for name in BLOCKS if name != "chain"]
+    netlists = block_netlists(folder, netlist)
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for iin in currents:
             for block in blocks:
-                jobs[(block, iin)] = pool.submit(run_deck, folder, header, netlist, block, iin)
+                jobs[(block, iin)] = pool.submit(run_deck, folder, header, netlists[block], block, iin)
         results = {}
         for key, job in jobs.items():
             results[key] = job.result()
     by_current = {iin: {block: results[(block, iin)] for block in blocks} for iin in currents}
+    for runs in by_current.values():
+        runs["buffer"].update(runs.pop("first_stage"))
     if chain:
         for iin, runs in by_current.items():
             check_joins(runs, iin)

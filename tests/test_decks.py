@@ -52,3 +52,21 @@ def test_run_fails_on_an_error_line(tmp_path):
     with pytest.raises(decks.DeckError, match="ngspice failed on .*broken.sp"):
         decks.run(deck, tmp_path / "broken.log")
     assert (tmp_path / "broken.log").is_file()
+
+
+def test_block_deck_settings(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("bench title\n.param device_figures=0 level=1\nR1 a 0 1k\n.end\n")
+    text = decks.block_deck(source, "h", "n", None, {"device_figures": 1})
+    assert ".param device_figures=1 level=1" in text.splitlines()
+    with pytest.raises(decks.DeckError, match="0 .param lines with missing, not 1"):
+        decks.block_deck(source, "h", "n", None, {"missing": 1})
+
+
+def test_with_schematic_swaps_one_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt aurim_fold X LOAD\nX0 LOAD X a b sky130_fd_pr__pfet_01v8\n.ends\n"
+                       ".subckt aurim_load TOP VSS\nR1 TOP VSS 4.3k\n.ends\n")
+    text = decks.with_schematic(netlist, ["aurim_fold"], tmp_path / "swapped.spice").read_text()
+    assert "X0 LOAD X" not in text and "R1 TOP VSS 4.3k" in text
+    assert text.count(".subckt aurim_fold ") == 1 and "XMD1 PA X VDDA VDDA" in text

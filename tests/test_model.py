@@ -3,13 +3,14 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from aurim import budget, model
+from aurim import budget, decks, model
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -309,10 +310,33 @@ def test_run_deck_missing_figure(tmp_path, monkeypatch):
 
 
 def test_run_deck_missing_first_stage(tmp_path, monkeypatch):
-    lines = "".join(f"{name} = 0.5\n" for name in model.FIGURES["buffer"] if name != "trim_sink_id_a")
+    lines = "".join(f"{name} = 0.5\n" for name in model.FIGURES["first_stage"] if name != "trim_sink_id_a")
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, lines))
     with pytest.raises(model.ModelError, match=r"buffer_dc.sp at 10 uA printed no 'trim_sink_id_a = number' line"):
-        model.run_deck(tmp_path, "header.spice", "cells.spice", "buffer", 10e-6)
+        model.run_deck(tmp_path, "header.spice", "cells.spice", "first_stage", 10e-6)
+
+
+def test_first_stage_reads_the_schematic_buffer(tmp_path):
+    print("test_model: the first stage's deck switches to its devices, and its netlist holds the schematic buffer")
+    deck = decks.block_deck(ROOT / model.BLOCKS["first_stage"], "header.spice", "cells.spice", 1e-4,
+                            model.SETTINGS["first_stage"])
+    assert re.search(r"(?m)^\.param iin=0\.0001 design_figures=0 device_figures=1$", deck)
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* cells\n.subckt aurim_buffer INP INN OUT\nX0 a b c d sky130_fd_pr__pfet_01v8\n.ends\n"
+                         ".subckt aurim_load TOP VSS\nR1 TOP VSS 4.3k\n.ends\n")
+    netlists = model.block_netlists(tmp_path, extracted)
+    assert netlists["buffer"] == extracted
+    text = netlists["first_stage"].read_text()
+    assert "X0 a b c d" not in text and ".subckt aurim_load" in text
+    assert len(re.findall(r"(?im)^\.subckt aurim_buffer ", text)) == 1
+    assert "XMtrim_sink" in text
+
+
+def test_schematic_needs_the_cell(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* cells\n.subckt aurim_load TOP VSS\nR1 TOP VSS 4.3k\n.ends\n")
+    with pytest.raises(model.ModelError, match="defines aurim_buffer 0 times, not once"):
+        model.block_netlists(tmp_path, extracted)
 
 
 def test_run_deck_ngspice_error(tmp_path, monkeypatch):

@@ -2,7 +2,7 @@ buffer block at its operating point
 .include spice/aurim_bias.spice
 .include spice/aurim_mirror.spice
 .include spice/aurim_buffer.spice
-.param iin=100u design_figures=1
+.param iin=100u design_figures=1 device_figures=0
 
 * supplies and power-down
 * The bias runs from its own source, so that the buffer's supply current is read alone.
@@ -12,6 +12,7 @@ Vbias_supply vdda_bias 0 {vdd}
 Vpd pd 0 PWL(0 0 4u 0 4.01u {vdd})
 Vin inp 0 0.2
 Vdesign design 0 {design_figures}
+Vdevice device 0 {device_figures}
 
 * bias block with the mirror on its TRACK input
 Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda_bias 0 aurim_bias
@@ -44,6 +45,27 @@ echo "vcasn_v = $&v(vcasn)"
 echo "ibias_v = $&v(ibias)"
 echo "twin_ibias_v = $&v(ibias_b)"
 
+* first stage at LOAD's nominal level, from its devices
+* The model takes the trim step and the offset sigma from the pair's gm and current on the INP
+* side, the tail, the loads and the trim sink. A drawn buffer's devices are renumbered, so the
+* model's bench runs this part alone, on the schematic buffer, and the rest on the run's cells.
+if @vdevice[dc] > 0.5
+  let level = @iin[dc] * 2000
+  set nominal_level = "$&level"
+  alter vin dc = $nominal_level
+  op
+  let pair_gm = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[gm]
+  let pair_id = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[id]
+  let tail_id = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id]
+  echo "pair_side_gm_s = $&pair_gm"
+  echo "pair_side_id_a = $&pair_id"
+  echo "tail_id_a = $&tail_id"
+  echo "bottom_gm_s = $&@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]"
+  echo "top_gm_s = $&@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]"
+  echo "trim_sink_id_a = $&@m.xbuffer_a.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]"
+  quit
+end
+
 * offset and loop gain a quarter below and above LOAD's nominal level
 * The model reads the systematic offset and the DC loop gain from these two levels.
 let level = @iin[dc] * 2000 * 0.75
@@ -72,22 +94,6 @@ let ti = i(vinj_b)/(1 - i(vinj_b))
 let loop_gain = db((tv*ti - 1)/(tv + ti + 2))
 echo "loop_gain_high_db = $&loop_gain"
 
-* first stage at LOAD's nominal level
-* The model takes the trim step and the offset sigma from these, the pair's gm and current on the INP side.
-let level = @iin[dc] * 2000
-set nominal_level = "$&level"
-alter vin dc = $nominal_level
-op
-let pair_gm = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[gm]
-let pair_id = @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xminp2.msky130_fd_pr__pfet_01v8[id]
-let tail_id = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id]
-echo "pair_side_gm_s = $&pair_gm"
-echo "pair_side_id_a = $&pair_id"
-echo "tail_id_a = $&tail_id"
-echo "bottom_gm_s = $&@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]"
-echo "top_gm_s = $&@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]"
-echo "trim_sink_id_a = $&@m.xbuffer_a.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]"
-
 * design figures, which the model does not read
 if @vdesign[dc] < 0.5
   quit
@@ -96,7 +102,7 @@ end
 set levels = ( 8.6m 20m 36m 200m 460m )
 set tags = ( _8p6mv _20mv _36mv _200mv _460mv )
 
-* errors, loop gain and headroom at each level
+* errors and loop gain at each level
 * Keep the counter in the constant plot, where it outlives each analysis.
 setplot const
 let k = 1
@@ -107,23 +113,6 @@ while k <= 5
   op
   let error = (v(out_a)/v(inp) - 1)*100
   echo "error{$tag}_pct = $&error"
-  let tail_margin = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
-  let pair_vsd = min(@m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vds], @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vds])
-  let pair_margin = min(@m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xminn1.msky130_fd_pr__pfet_01v8[vdsat], @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vds] - @m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "tail_margin{$tag}_v = $&tail_margin"
-  echo "pair_vsd{$tag}_v = $&pair_vsd"
-  echo "pair_margin{$tag}_v = $&pair_margin"
-
-  * Estimate the offset sigma at 200 mV from threshold mismatch, each device referred by its gm.
-  if k = 4
-    let gm_pair = 2*@m.xbuffer_a.xminp1.msky130_fd_pr__pfet_01v8[gm]
-    let sigma_pair = 5.86m/sqrt(100*0.3)
-    let sigma_bottom = 3.36m/sqrt(15*3)*@m.xbuffer_a.xmbottom_right.msky130_fd_pr__nfet_01v8[gm]/gm_pair
-    let sigma_top = 5.86m/sqrt(67*2.5)*@m.xbuffer_a.xmtop_right.msky130_fd_pr__pfet_01v8[gm]/gm_pair
-    let offset_sigma_mv = 1e3*sqrt(2*(sigma_pair^2 + sigma_bottom^2 + sigma_top^2))
-    echo "offset_sigma_mv = $&offset_sigma_mv"
-  end
-
   ac lin 1 1 1
 
   * Combine the voltage and current injections by Middlebrook's formula.
@@ -131,33 +120,21 @@ while k <= 5
   let ti = i(vinj_b)/(1 - i(vinj_b))
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_gain = db(loop)
-  let first_stage = db(v(xbuffer_a.stage1)/v(inn_a))
   echo "loop_gain{$tag}_db = $&loop_gain"
-  echo "first_stage_gain{$tag}_db = $&first_stage"
   let k = k + 1
 end
 
 * idle current at zero input, then power-down through the bias block
 alter vin dc = 0
-save i(vsupply) @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload1.msky130_fd_pr__pfet_01v8[id] @m.xbuffer_a.xmload2.msky130_fd_pr__pfet_01v8[id] v(out_a)
+save i(vsupply) v(out_a)
 tran 10n 8u
 let supply = -i(vsupply)
-let tail = @m.xbuffer_a.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmtail2.msky130_fd_pr__pfet_01v8[id]
-let stage2 = @m.xbuffer_a.xmload1.msky130_fd_pr__pfet_01v8[id] + @m.xbuffer_a.xmload2.msky130_fd_pr__pfet_01v8[id]
 meas tran supply_idle avg supply from=3u to=4u
-meas tran tail_idle avg tail from=3u to=4u
-meas tran stage2_idle avg stage2 from=3u to=4u
 meas tran supply_off avg supply from=7u to=8u
 meas tran out_off find v(out_a) at=8u
 let idle_ua = supply_idle*1e6
-let tail_ua = tail_idle*1e6
-let stage2_ua = stage2_idle*1e6
-let tail_plus_stage2_ua = (tail_idle + stage2_idle)*1e6
 let powerdown_ua = supply_off*1e6
 echo "idle_ua = $&idle_ua"
-echo "tail_ua = $&tail_ua"
-echo "stage2_ua = $&stage2_ua"
-echo "tail_plus_stage2_ua = $&tail_plus_stage2_ua"
 echo "powerdown_ua = $&powerdown_ua"
 .endc
 .end
