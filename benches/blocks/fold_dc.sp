@@ -29,18 +29,17 @@ Vx_forced out_forced x_forced 0
 Xfold_forced x_forced load_forced vcasp_forced pd_b_forced vbp_forced hold_forced vdda 0 aurim_fold
 Vforce load_forced 0 {vforce}
 
-* replicas for the headroom
-* Copy the fold's nodes into a bench replica of a main and a cascode finger, because the
-* drawn fold's own devices are renumbered and cannot be probed.
+* replicas of both sides
+* Copy X, VCASP and LOAD into a bench replica of each side, whose eight mains and cascode settle
+* their middle node at PA and PB. The fold's own middle nodes and devices are not labelled once
+* it is drawn.
 Ex_copy x_copy 0 x 0 1
-Epa_copy pa_copy 0 xfold.pa 0 1
-Epb_copy pb_copy 0 xfold.pb 0 1
-Eload_copy load_copy 0 load 0 1
 Evcasp_copy vcasp_copy 0 vcasp 0 1
-XMmain_diode pa_copy x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMmain_output pb_copy x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XMcascode_diode x_copy vcasp_copy pa_copy vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMcascode_output load_copy vcasp_copy pb_copy vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+Eload_copy load_copy 0 load 0 1
+XMmain_diode pa x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 m=8
+XMmain_output pb x_copy vdda vdda sky130_fd_pr__pfet_01v8 L=1.75 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 m=8
+XMcascode_diode x_copy vcasp_copy pa vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMcascode_output load_copy vcasp_copy pb vdda sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 .option method=gear
 
@@ -53,8 +52,8 @@ let load_ohm = v(load) / i(vm)
 echo "sense_v = $&v(sense)"
 echo "vcasn_v = $&v(vcasn)"
 echo "x_v = $&v(x)"
-echo "pa_v = $&v(xfold.pa)"
-echo "pb_v = $&v(xfold.pb)"
+echo "pa_v = $&v(pa)"
+echo "pb_v = $&v(pb)"
 echo "vcasp_v = $&v(vcasp)"
 echo "load_v = $&v(load)"
 echo "load_ohm = $&load_ohm"
@@ -125,10 +124,10 @@ end
 
 * headroom at full scale, 200 uA in and 93 uA at X, with VDSAT from the replicas
 let vx_v = v(x)
-let main_diode_mv = (v(vdda) - v(xfold.pa) - abs(@m.xmmain_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let main_output_mv = (v(vdda) - v(xfold.pb) - abs(@m.xmmain_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_diode_mv = (v(xfold.pa) - v(x) - abs(@m.xmcascode_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_output_mv = (v(xfold.pb) - v(load) - abs(@m.xmcascode_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let main_diode_mv = (v(vdda) - v(pa) - abs(@m.xmmain_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let main_output_mv = (v(vdda) - v(pb) - abs(@m.xmmain_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let cascode_diode_mv = (v(pa) - v(x) - abs(@m.xmcascode_diode.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let cascode_output_mv = (v(pb) - v(load) - abs(@m.xmcascode_output.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 echo "vx_93u_v = $&vx_v"
 echo "main_diode_margin_mv = $&main_diode_mv"
 echo "main_output_margin_mv = $&main_output_mv"
