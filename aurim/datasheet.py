@@ -726,9 +726,9 @@ and the cal_search figures are the sigma of its {samples} fixed-seed samples at 
 
 # label, bench, figure, log, unit, decimals, the row that judges it
 CALIBRATION_ROWS = [
-    ("Trim step, smallest (CAL low, 100 uA)", "trim", "trim_step_min", "post.log", "mV", 3, "trim_step_min"),
-    ("Trim step, largest", "trim", "trim_step_max", "post.log", "mV", 3, "trim_step_max"),
-    ("Trim range, the smaller of its two ends", "trim", "trim_range", "post.log", "mV", 2, "trim_range"),
+    ("Trim step, smallest (CAL low, 100 uA)", "trim", "trim_step_min", "command.log", "mV", 3, "trim_step_min"),
+    ("Trim step, largest", "trim", "trim_step_max", "command.log", "mV", 3, "trim_step_max"),
+    ("Trim range, the smaller of its two ends", "trim", "trim_range", "command.log", "mV", 2, "trim_range"),
     ("CMP decision at 0.1 mV from the opposite side, worse sign", "cal_decision", "decision_time_us", "post.log",
      "us", 2, "cal_decision_time"),
     ("VOUT within 1 % after CAL falls, 100 uA", "cal_decision", "exit_settle_us", "post.log", "us", 2,

@@ -1,18 +1,25 @@
 """Offset trim figures"""
 
+import os
+import pathlib
 import sys
 
 import numpy as np
 
-from aurim import model, post, wrdata
+from aurim import decks, model, post, wrdata
 
 CODES = np.arange(-64, 64)
+DECK = decks.ROOT / "benches" / "trim.sp"
+
+# cells whose devices the first stage's operating point is read from
+SCHEMATIC = ("aurim_buffer",)
 
 # below this VCASN the bias never started and the sweep shows an empty circuit
 VCASN_FLOOR_V = 0.3
 
-# first stage at each code, in A and S
-POINT = ["code", "side_gm", "side_id", "tail_id", "sink_id"]
+# first stage at code 0, in A and S, as its own run prints it
+POINT = ["side_gm", "side_id", "tail_id", "sink_id"]
+POINT_LOG = "trim_first_stage.log"
 
 # a difference that fails the model's row
 FAILING_DIFF_PCT = 1000.0
@@ -75,11 +82,13 @@ def model_step(path):
     as buffer_dc gives it to the model bench. A conducting unit sits at a larger VSD than the diode
     and carries 0.6 to 0.8 % more, so the model reads about 1 % below the bench.
     """
-    data = wrdata.read(path, POINT)
-    zero = np.flatnonzero(np.rint(data["code"]) == 0)
-    if zero.size != 1:
-        raise ValueError(f"{path}: code 0 appears {zero.size} times, not once")
-    point = {name: float(data[name][zero[0]]) for name in POINT}
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing, so the first stage's run printed nothing")
+    try:
+        point = model.parse_figures(path.read_text(errors="replace"), POINT, str(path))
+    except model.ModelError as error:
+        raise ValueError(str(error)) from None
     unit = model.trim_unit_current(point["sink_id"])
     return 1e3 * model.trim_step(point["side_id"], point["side_gm"], unit, point["tail_id"])
 
@@ -105,7 +114,7 @@ def report(folder):
 
     # hold the model's step against the mean step
     step = mean_step(offsets)
-    modelled = model_step(folder / "trim_point.dat")
+    modelled = model_step(folder / POINT_LOG)
     post.say("trim_step_mean", step)
     post.say("trim_model_step_mv", modelled)
     if step <= 0:
@@ -117,10 +126,43 @@ def report(folder):
     post.say("trim_model_diff_pct", 100.0 * (modelled / step - 1.0))
 
 
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set; run this through the sign-off tool's trim bench")
+    return value
+
+
+def simulate(folder, header, netlist):
+    """Sweep the codes on the run's cells, then read the first stage at code 0 from the schematic buffer."""
+    folder = pathlib.Path(folder)
+    print("trim: sweeping the codes from -64 to 63 on the run's cells", flush=True)
+    sweep = folder / "trim.sp"
+    sweep.write_text(decks.block_deck(DECK, header, netlist, None))
+    decks.run(sweep, folder / "trim.log")
+
+    # A drawn buffer's devices are renumbered, and extraction adds capacitance only, which moves no DC point.
+    print(f"trim: reading the first stage at code 0 from the devices of the schematic {', '.join(SCHEMATIC)}",
+          flush=True)
+    cells = decks.with_schematic(netlist, SCHEMATIC, folder / "cells_first_stage.spice")
+    point = folder / "trim_first_stage.sp"
+    point.write_text(decks.block_deck(DECK, header, cells, None, {"device_figures": 1}))
+    decks.run(point, folder / POINT_LOG)
+
+
+def bench():
+    folder = post.run_folder()
+    try:
+        simulate(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    except (decks.DeckError, OSError) as error:
+        raise SystemExit(f"trim: {error}") from None
+    report(folder)
+
+
 def main(argv):
     if argv:
         raise SystemExit("usage: python3 -m aurim.trim")
-    report(post.run_folder())
+    bench()
 
 
 if __name__ == "__main__":

@@ -1,25 +1,38 @@
 AURIM offset trim
+.include spice/aurim.spice
 .include benches/lib/trim_fixture.spice
+.param device_figures=0
+Vdevice device 0 {device_figures}
 
 .control
 set wr_vecnames
 set wr_singlescale
-let code = vector(128) - 64
-let offset_mv = vector(128)
-let vcasn = vector(128)
-let side_gm = vector(128)
-let side_id = vector(128)
-let tail_id = vector(128)
-let sink_id = vector(128)
 
 * read the logic level from the supply
 op
 let level = v(vdda)
 set high = "$&level"
+
+* first stage at code 0, from its devices
+* A drawn buffer's devices are renumbered, so the trim's bench runs this part alone, on the
+* schematic buffer, and the sweep on the run's cells.
+if @vdevice[dc] > 0.5
+  let side_gm = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[gm]
+  let side_id = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[id]
+  let tail_id = @m.xtop.xbuffer.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xmtail2.msky130_fd_pr__pfet_01v8[id]
+  echo "side_gm = $&side_gm"
+  echo "side_id = $&side_id"
+  echo "tail_id = $&tail_id"
+  echo "sink_id = $&@m.xtop.xbuffer.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]"
+  quit
+end
 destroy
 setplot const
 
 * step through the codes from -64 to 63
+let code = vector(128) - 64
+let offset_mv = vector(128)
+let vcasn = vector(128)
 let index = 0
 while index < 128
   let word = code[index]
@@ -33,33 +46,18 @@ while index < 128
     let bit = bit + 1
   end
   op
-  let value = 1000 * (v(vout) - v(xtop.load))
+  let value = 1000 * (v(vout) - v(load))
   set offset = "$&value"
   let value = v(xtop.vcasn)
   set bias = "$&value"
-
-  * read the first stage's operating point
-  let value = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[gm] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[gm]
-  set gm = "$&value"
-  let value = @m.xtop.xbuffer.xminp1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xminp2.msky130_fd_pr__pfet_01v8[id]
-  set side = "$&value"
-  let value = @m.xtop.xbuffer.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xtop.xbuffer.xmtail2.msky130_fd_pr__pfet_01v8[id]
-  set tail = "$&value"
-  let value = @m.xtop.xbuffer.xmtrim_sink.msky130_fd_pr__nfet_01v8[id]
-  set sink = "$&value"
   destroy
   setplot const
   let offset_mv[index] = $offset
   let vcasn[index] = $bias
-  let side_gm[index] = $gm
-  let side_id[index] = $side
-  let tail_id[index] = $tail
-  let sink_id[index] = $sink
   let index = index + 1
 end
 
 setscale code
 wrdata trim.dat offset_mv vcasn
-wrdata trim_point.dat side_gm side_id tail_id sink_id
 .endc
 .end

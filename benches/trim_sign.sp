@@ -1,4 +1,5 @@
 AURIM offset trim at its sign
+.include spice/aurim.spice
 .include benches/lib/trim_fixture.spice
 
 .control
@@ -19,7 +20,7 @@ foreach word 127 0 1
     alter vot$bit dc = $&level
   end
   op
-  let value = 1000 * (v(vout) - v(xtop.load))
+  let value = 1000 * (v(vout) - v(load))
   set offset = "$&value"
   let value = v(xtop.vcasn)
   set bias = "$&value"

@@ -17,13 +17,14 @@ POINT = {"side_gm": 10e-6 / 0.06, "side_id": 10e-6, "tail_id": 20e-6, "sink_id":
 def write(path, code, offset, vcasn=0.77, point=None):
     printed.write(path, {"code": np.asarray(code, dtype=float), "offset_mv": np.asarray(offset, dtype=float),
                          "vcasn": np.full(len(code), vcasn)})
-    write_point(path.parent / "trim_point.dat", CODES, point or POINT)
+    write_point(path.parent / trim.POINT_LOG, point or POINT)
 
 
-def write_point(path, code, point):
-    columns = {"code": np.asarray(code, dtype=float)}
-    columns.update({name: np.full(len(code), value, dtype=float) for name, value in point.items()})
-    printed.write(path, columns)
+def write_point(path, point):
+    """The first stage's log as ngspice prints it, with its echo lines among others."""
+    lines = ["Circuit: AURIM offset trim", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += [f"{name} = {value:.12g}" for name, value in point.items()]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(text):
@@ -137,16 +138,14 @@ def test_mean_step_spans_the_whole_range(tmp_path, capsys):
     assert found["trim_model_diff_pct"] == pytest.approx(100 * (0.16 / found["trim_step_mean"] - 1), rel=1e-4)
 
 
-def test_model_step_reads_code_zero_only(tmp_path, capsys):
+def test_model_step_reads_the_first_value(tmp_path, capsys):
     write(tmp_path / "trim.dat", CODES, ramp())
 
-    # double the tail everywhere except at code 0
-    point = {name: np.full(CODES.size, value) for name, value in POINT.items()}
-    point["tail_id"][CODES != 0] *= 2
-    columns = {"code": CODES.astype(float), **point}
-    printed.write(tmp_path / "trim_point.dat", columns)
+    # a second tail line after the first one, as a rerun appended to the log would give
+    log = tmp_path / trim.POINT_LOG
+    log.write_text(log.read_text() + f"tail_id = {2 * POINT['tail_id']:g}\n")
     trim.report(tmp_path)
-    assert figures(capsys.readouterr().out)["trim_model_step_mv"] == pytest.approx(0.16, rel=1e-9)
+    assert figures(capsys.readouterr().out)["trim_model_step_mv"] == pytest.approx(0.16, rel=1e-5)
 
 
 def test_flat_sweep_fails_the_model_row(tmp_path, capsys):
@@ -196,29 +195,30 @@ def test_fractional_code():
 
 
 def test_missing_point_file(tmp_path, capsys):
-    print("test_trim: a sweep without its operating-point file")
+    print("test_trim: a sweep without its first stage's log")
     write(tmp_path / "trim.dat", CODES, ramp())
-    (tmp_path / "trim_point.dat").unlink()
-    with pytest.raises(ValueError, match="trim_point.dat: no such file"):
+    (tmp_path / trim.POINT_LOG).unlink()
+    with pytest.raises(ValueError, match="trim_first_stage.log is missing"):
         trim.report(tmp_path)
     assert "trim_model_diff_pct" not in capsys.readouterr().out
 
 
-def test_point_file_without_code_zero(tmp_path):
+def test_point_log_with_a_garbled_value(tmp_path):
     write(tmp_path / "trim.dat", CODES, ramp())
-    write_point(tmp_path / "trim_point.dat", CODES[CODES != 0], POINT)
-    with pytest.raises(ValueError, match="code 0 appears 0 times, not once"):
+    log = tmp_path / trim.POINT_LOG
+    log.write_text(log.read_text().replace("side_id = 1e-05\n", "side_id = 1e-05.2\n"))
+    with pytest.raises(ValueError, match="side_id = '1e-05.2', which is not a number"):
         trim.report(tmp_path)
 
 
-def test_point_file_missing_a_column(tmp_path):
+def test_point_log_missing_a_figure(tmp_path):
     write(tmp_path / "trim.dat", CODES, ramp())
-    write_point(tmp_path / "trim_point.dat", CODES, {name: POINT[name] for name in ("side_gm", "side_id", "tail_id")})
-    with pytest.raises(ValueError, match="no vector 'sink_id'"):
+    write_point(tmp_path / trim.POINT_LOG, {name: POINT[name] for name in ("side_gm", "side_id", "tail_id")})
+    with pytest.raises(ValueError, match="printed no 'sink_id = number' line"):
         trim.report(tmp_path)
 
 
-def test_point_file_with_a_dead_pair(tmp_path):
+def test_point_log_with_a_dead_pair(tmp_path):
     write(tmp_path / "trim.dat", CODES, ramp(), point=dict(POINT, side_gm=0.0))
     with pytest.raises(ValueError, match="side_gm must be positive"):
         trim.report(tmp_path)

@@ -1,6 +1,6 @@
 * AURIM macro in the trim benches' fixture
-.include spice/aurim.spice
 .include benches/lib/frontend.spice
+.include benches/lib/open.spice
 
 * supplies, PD and 100 uA in
 Vdda vdda 0 {vdd}
@@ -22,7 +22,7 @@ Vot5 ot5 0 0
 Vot6 ot6 0 0
 
 * macro with CAL low
-Xtop iin vout pd vdda 0 0 cmp rdy ot0 ot1 ot2 ot3 ot4 ot5 ot6 aurim
+Xtop iin x x load load load vout vout ibias ibias pd vdda 0 0 cmp rdy ot0 ot1 ot2 ot3 ot4 ot5 ot6 aurim_open
 Xadc vout adc_load
 
 * A step is 0.1 to 0.25 mV on 0.2 V, so the default tolerance would blur it.

@@ -136,7 +136,7 @@ The model builds VOUT from IIN times the load's value over 2.15 and three terms:
 
 For the calibrated mode the model gives the trim step as 2 n UT I_trim / I_tail, with n UT the INP side's current over its gm, I_tail the tail current and I_trim XMtrim_sink's current over the 36 units of its diode, all from buffer_dc at LOAD's level. The model's bench reads these from the devices of the buffer's schematic, because a drawn buffer's devices are renumbered and its extraction adds capacitance only, which leaves the DC operating point as it is. The search keeps the largest code whose offset is not positive, so the residual offset has a mean of minus half a step, a sigma of the step over sqrt(12), and is never larger than one step. The untrimmed offset sigma comes from the kit's threshold mismatch on the input pair, the NMOS bottoms and the PMOS top sources, each weighted by its gm over the pair side's gm. The command then prints the error at its current before the search (the systematic error, and 3 sigma of the offset over VOUT) and after it (the mean with the residual in place of the offset, and 3 sigma of the residual over VOUT). At 10 uA and tt_1v80_27, `python -m aurim.model --iin 1e-5` gives a step of 0.155 mV, an offset sigma of 1.72 mV and a residual sigma of 0.045 mV, all from the model, against the 1.61 mV and 0.050 mV that the sign-off measured on the transistors over 30 samples (see Results). From the model, 3 sigma of the error at 10 uA falls from 25.8 % before the search to 0.67 % after it.
 
-In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % of the transistors' (model_agreement), each term within 0.03 % of its own transistor measurement, the model within 0.1 % of the transistors at 5 and 10 uA, and the budget's noise and rejection against its own whole-chain run. The trim bench holds the model's step, from the same equation at code 0, within 5 % of its own mean step from code -64 to 63 (trim_model_step). With `signoff sim signoff/aurim.toml trim` at each corner, on the buffer's schematic and the extracted mirror, the model's step is 0.158, 0.140 and 0.171 mV against 0.160, 0.142 and 0.173 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, 1.0 % low at all three.
+In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % of the transistors' (model_agreement), each term within 0.03 % of its own transistor measurement, the model within 0.1 % of the transistors at 5 and 10 uA, and the budget's noise and rejection against its own whole-chain run. The trim bench holds the model's step, from the same equation at code 0, within 5 % of its own mean step from code -64 to 63 (trim_model_step). It sweeps the codes on the run's cells and reads the first stage at code 0 from the devices of the buffer's schematic, like the model's bench. With `signoff sim signoff/aurim.toml trim` at each corner, on the buffer's schematic and the extracted mirror, the model's step is 0.158, 0.140 and 0.171 mV against 0.160, 0.142 and 0.173 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, 1.0 % low at all three.
 
 ## Setup and tests
 
