@@ -38,13 +38,12 @@ meas tran ibias_idle_ua avg reference_ua from=7.5u to=8u
 destroy all
 
 * operating point at zero input
+* The buffer's reference diode carries the copy of the core current that the bias sinks at IBIAS.
 op
-let icore_ua = @m.xbias.xn2.msky130_fd_pr__nfet_01v8[id]*1e6
 let ibias_ua = i(vib)*1e6
 let vcasp_v = v(vcasp)
 let vcasn_v = v(vcasn)
 let clamp_v = v(clamp)
-echo "icore_ua = $&icore_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vcasp_v = $&vcasp_v"
 echo "vcasn_v = $&vcasn_v"

@@ -25,15 +25,13 @@ Csense sense 0 10p
 Cvcasn vcasn 0 2.5p
 
 .control
-save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib) @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id]
+save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib)
 
 * wake from a PD step at 1 us
 tran 2n 6u
 let core = i(vib)
 let final = core[length(core)-1]
 let deviation = abs(core/(final + 1e-12) - 1)
-meas tran injector_pd find @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id] at=5.99u
-let injector_pd_na = injector_pd*1e9
 let final_pd_ua = final*1e6
 
 * Report the whole run when the core never starts. A settling time taken
@@ -58,7 +56,6 @@ else
 end
 echo "start_pd_us = $&start_pd_us"
 echo "final_pd_ua = $&final_pd_ua"
-echo "injector_pd_na = $&injector_pd_na"
 echo "clamp_release_us = $&clamp_release_us"
 echo "vcasp_settle_us = $&vcasp_settle_us"
 echo "vcasn_release_mv = $&vcasn_release_mv"
@@ -69,7 +66,7 @@ alterparam pdon = 0
 alterparam vstart = 0
 alterparam ramp = 1u
 reset
-save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib) @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id]
+save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib)
 tran 1n 6u
 let core = i(vib)
 let final = core[length(core)-1]
@@ -83,12 +80,9 @@ if final > 3.5e-6
 else
   let start_ramp1us_us = 6
 end
-meas tran injector_ramp1 find @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id] at=5.99u
-let injector_ramp1us_na = injector_ramp1*1e9
 let final_ramp1us_ua = final*1e6
 echo "start_ramp1us_us = $&start_ramp1us_us"
 echo "final_ramp1us_ua = $&final_ramp1us_ua"
-echo "injector_ramp1us_na = $&injector_ramp1us_na"
 destroy all
 
 * supply ramp of 100 us with PD low
@@ -96,7 +90,7 @@ alterparam pdon = 0
 alterparam vstart = 0
 alterparam ramp = 100u
 reset
-save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib) @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id]
+save v(vdda) v(clamp) v(vcasn) v(vcasp) i(vib)
 tran 20n 105u
 let core = i(vib)
 let final = core[length(core)-1]
@@ -110,12 +104,9 @@ if final > 3.5e-6
 else
   let start_ramp100us_us = 105
 end
-meas tran injector_ramp100 find @m.xbias.xs5.msky130_fd_pr__nfet_01v8[id] at=104.9u
-let injector_ramp100us_na = injector_ramp100*1e9
 let final_ramp100us_ua = final*1e6
 echo "start_ramp100us_us = $&start_ramp100us_us"
 echo "final_ramp100us_ua = $&final_ramp100us_ua"
-echo "injector_ramp100us_na = $&injector_ramp100us_na"
 destroy all
 .endc
 .end
