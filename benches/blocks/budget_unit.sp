@@ -34,12 +34,33 @@ Eoutput_middle output_middle 0 xopen.xmirror.s_o_p5p0 0 1
 Ehalf_middle half_middle 0 xopen.xmirror.s_h_p1p0 0 1
 
 * replica stacks
-XBreference reference_middle gate 0 0 sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCreference sense_copy casn reference_middle 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XBoutput output_middle gate 0 0 sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCoutput x_copy casn output_middle 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XBhalf half_middle gate 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XChalf sense_copy casn half_middle 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Each terminal that a conductance is taken at has a source of its own, which meters the
+* device's current or steps the terminal in the small-signal runs.
+XBreference bd_reference bg_reference 0 0 sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCreference cd_reference cg_reference cs_reference 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBoutput bd_output bg_output 0 0 sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCoutput cd_output cg_output cs_output 0 sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBhalf bd_half bg_half 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XChalf cd_half cg_half cs_half 0 sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* bottom gates and drains
+Vbg_reference bg_reference gate 0
+Vbd_reference bd_reference reference_middle 0
+Vbg_output bg_output gate 0
+Vbd_output bd_output output_middle 0
+Vbg_half bg_half gate 0
+Vbd_half bd_half half_middle 0
+
+* cascode drains, gates and sources
+Vcd_reference cd_reference sense_copy 0
+Vcg_reference cg_reference casn 0
+Vcs_reference cs_reference reference_middle 0
+Vcd_output cd_output x_copy 0
+Vcg_output cg_output casn 0
+Vcs_output cs_output output_middle 0
+Vcd_half cd_half sense_copy 0
+Vcg_half cg_half casn 0
+Vcs_half cs_half half_middle 0
 
 .control
 save all
@@ -60,48 +81,58 @@ echo "sense_v = $&v(sense)"
 echo "x_v = $&v(x)"
 echo "mirror_ratio = $&ratio"
 
-* read each replica stack
-let unit = @m.xbreference.msky130_fd_pr__nfet_01v8[id]
+* read each replica stack's currents
+let unit = -i(vbd_reference)
 let unit_ratio = unit * 21.5 / iin
-let gm_id_reference = @m.xbreference.msky130_fd_pr__nfet_01v8[gm] / unit
-let gds_id_reference = @m.xbreference.msky130_fd_pr__nfet_01v8[gds] / unit
-let cascode_reference = @m.xcreference.msky130_fd_pr__nfet_01v8[gm] + @m.xcreference.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcreference.msky130_fd_pr__nfet_01v8[gds]
-let share_reference = @m.xcreference.msky130_fd_pr__nfet_01v8[gm] / (cascode_reference + @m.xbreference.msky130_fd_pr__nfet_01v8[gds])
-let bottom_share_reference = cascode_reference / (cascode_reference + @m.xbreference.msky130_fd_pr__nfet_01v8[gds])
-let output = @m.xboutput.msky130_fd_pr__nfet_01v8[id]
-let gm_id_output = @m.xboutput.msky130_fd_pr__nfet_01v8[gm] / output
-let gds_id_output = @m.xboutput.msky130_fd_pr__nfet_01v8[gds] / output
-let cascode_output = @m.xcoutput.msky130_fd_pr__nfet_01v8[gm] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gmbs] + @m.xcoutput.msky130_fd_pr__nfet_01v8[gds]
-let share_output = @m.xcoutput.msky130_fd_pr__nfet_01v8[gm] / (cascode_output + @m.xboutput.msky130_fd_pr__nfet_01v8[gds])
-let bottom_share_output = cascode_output / (cascode_output + @m.xboutput.msky130_fd_pr__nfet_01v8[gds])
-let half = @m.xbhalf.msky130_fd_pr__nfet_01v8[id]
-let half_ratio = half / unit
-let gm_id_half = @m.xbhalf.msky130_fd_pr__nfet_01v8[gm] / half
-let gds_id_half = @m.xbhalf.msky130_fd_pr__nfet_01v8[gds] / half
-let cascode_half = @m.xchalf.msky130_fd_pr__nfet_01v8[gm] + @m.xchalf.msky130_fd_pr__nfet_01v8[gmbs] + @m.xchalf.msky130_fd_pr__nfet_01v8[gds]
-let share_half = @m.xchalf.msky130_fd_pr__nfet_01v8[gm] / (cascode_half + @m.xbhalf.msky130_fd_pr__nfet_01v8[gds])
-let bottom_share_half = cascode_half / (cascode_half + @m.xbhalf.msky130_fd_pr__nfet_01v8[gds])
-let reference_cascode_current = @m.xcreference.msky130_fd_pr__nfet_01v8[id] / unit
+let half_ratio = -i(vbd_half) / unit
+let reference_cascode_current = -i(vcd_reference) / unit
 echo "unit_current_ratio = $&unit_ratio"
 echo "cascode_current_ratio = $&reference_cascode_current"
 echo "bottom_vds_v = $&v(reference_middle)"
 
 * refuse a dead or wrong operating point
 * A replica whose current is off IIN/21.5 by more than 2 % does not copy the array's unit.
+set reached = 0
 if abs(iin / target - 1) < 0.005 & vcasn > 0.3 & abs(unit_ratio - 1) < 0.02 & abs(reference_cascode_current - 1) < 0.02
-  echo "gm_id_reference = $&gm_id_reference"
-  echo "gds_id_reference = $&gds_id_reference"
-  echo "cascode_share_reference = $&share_reference"
-  echo "bottom_share_reference = $&bottom_share_reference"
-  echo "gm_id_output = $&gm_id_output"
-  echo "gds_id_output = $&gds_id_output"
-  echo "cascode_share_output = $&share_output"
-  echo "bottom_share_output = $&bottom_share_output"
-  echo "gm_id_half = $&gm_id_half"
-  echo "gds_id_half = $&gds_id_half"
-  echo "cascode_share_half = $&share_half"
-  echo "bottom_share_half = $&bottom_share_half"
-  echo "half_current_ratio = $&half_ratio"
+  set reached = 1
+end
+set half_ratio = "$&half_ratio"
+set dc_plot = $curplot
+
+* step the gates for gm
+foreach stack reference output half
+  alter vbg_{$stack} acmag = 1
+  alter vcg_{$stack} acmag = 1
+end
+ac lin 1 1 1
+set gate_plot = $curplot
+
+* step the bottoms' drains for gds and the cascodes' sources for their whole conductance
+foreach stack reference output half
+  alter vbg_{$stack} acmag = 0
+  alter vcg_{$stack} acmag = 0
+  alter vbd_{$stack} acmag = 1
+  alter vcs_{$stack} acmag = 1
+end
+ac lin 1 1 1
+
+* gm/I, gds/I and the cascode's share of the middle node's conductance
+* Each replica's terminals are held by sources, so a step moves its own current alone.
+if $reached > 0.5
+  foreach stack reference output half
+    let current = -{$dc_plot}.vbd_{$stack}#branch
+    let gm_id = -real({$gate_plot}.vbd_{$stack}#branch) / current
+    let gds = -real(vbd_{$stack}#branch)
+    let gds_id = gds / current
+    let cascode = real(vcd_{$stack}#branch)
+    let share = -real({$gate_plot}.vcd_{$stack}#branch) / (cascode + gds)
+    let bottom_share = cascode / (cascode + gds)
+    echo "gm_id_{$stack} = $&gm_id"
+    echo "gds_id_{$stack} = $&gds_id"
+    echo "cascode_share_{$stack} = $&share"
+    echo "bottom_share_{$stack} = $&bottom_share"
+  end
+  echo "half_current_ratio = $half_ratio"
 else
   echo "operating point not reached, so gm/I is reported as 0"
   echo "gm_id_reference = 0"
