@@ -31,8 +31,8 @@ Vforce load_forced 0 {vforce}
 
 * replicas of both sides
 * Copy X, VCASP and LOAD into a bench replica of each side, whose eight mains and cascode settle
-* their middle node at PA and PB. The fold's own middle nodes and devices are not labelled once
-* it is drawn.
+* their middle node at PA or PB. A drawn fold's devices are renumbered and its middle nodes are
+* not labelled in the macro, so the bench reads neither.
 Ex_copy x_copy 0 x 0 1
 Evcasp_copy vcasp_copy 0 vcasp 0 1
 Eload_copy load_copy 0 load 0 1
