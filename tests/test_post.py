@@ -20,8 +20,6 @@ def transfer_columns(gain_error=0.0, low_end_error=0.0):
         "v-sweep": iin, "iin": iin, "vout": vout, "load": vout, "x": 0.7 * ones, "vcasn": 0.8 * ones,
         "vcasp": 0.4 * ones, "copy": ones * 4300.0 * 100e-6 / RATIO, "ref_bottom_vds": 0.3 * ones,
         "ref_cascode_vds": 0.3 * ones, "out_bottom_vds": 0.3 * ones, "out_cascode_vds": 0.4 * ones,
-        "fold_diode_margin": 0.1 * ones, "fold_output_margin": 0.1 * ones, "fold_cascode_margin": 0.2 * ones,
-        "tail_margin": 0.1 * ones,
     }
 
 
@@ -209,7 +207,7 @@ def startup_files(folder, final_a, tau=0.1e-6):
         vdda = np.clip(time / edge, 0.0, 1.0) * 1.8 if case != "pd" else 1.8 * np.ones_like(time)
         pd = np.where(time < edge, 1.8, 0.0) if case == "pd" else np.zeros_like(time)
         bias = final_a * (1.0 - np.exp(-np.maximum(time - edge, 0.0) / tau))
-        write(folder / f"startup_{case}.dat", {"time": time, "vdda": vdda, "pd": pd, "bias": bias, "injector": 0.0 * time})
+        write(folder / f"startup_{case}.dat", {"time": time, "vdda": vdda, "pd": pd, "bias": bias})
 
 
 def test_startup_settles(tmp_path, capsys):
