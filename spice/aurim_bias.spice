@@ -122,8 +122,8 @@ XA10 SP CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 p
 XA11 SENSE SB SP VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ no limiter: at ss_1v62_m40 it has only 1.1 V of VSG
 
 * ready flag
-XR1 RDY CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high once the clamp has opened, low in power-down
-XR2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDY1 RDY CLAMP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high once the clamp has opened, low in power-down
+XRDY2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCASN wake boost
 * Boost until the wake window ends. The floor alone would take several microseconds
