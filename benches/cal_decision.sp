@@ -49,6 +49,11 @@ let value = 1e6 * $siemens
 echo "pair_gm_us = $&value"
 
 * find the trip current in CAL by bisection
+* Loosen reltol to 1e-5 and skip the direct start for the operating points in CAL. Near the trip
+* the comparator's gain lifts the solver's rounding at OUT above a 1e-6 tolerance, Newton never
+* settles, and ngspice falls back to a transient whose end is still drifting, 50 to 180 mV from the
+* true OUT. The bisection needs only CMP's side of mid-rail, which the looser tolerance keeps.
+option reltol=1e-5 noopiter
 alter @vcal[pwl] = [ 0 $high 1 $high ]
 set low = -1u
 set high_current = 1u
@@ -85,6 +90,9 @@ let value = $trip + 0.1m * $siemens
 set above = "$&value"
 let value = $trip - 0.1m * $siemens
 set below = "$&value"
+
+* restore the normal tolerance for the transients
+option reltol=1e-6
 save v(cmp) v(vdda)
 alter @iod[pwl] = [ 0 $above 0.5u $above 0.501u $below 1 $below ]
 tran 5n 10.5u
