@@ -74,7 +74,7 @@ def deck(header, netlist):
         "Vin sensed sense 0",
         "",
         "* chain with the array's OUT on its own meter",
-        "Xopen sense out x load load load vout vout 0 vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open",
+        "Xopen sense out x load load load vout vout ibias ibias 0 vdda 0 0 cmp rdy 0 0 0 0 0 0 0 aurim_open",
         "Varray x out 0",
         "",
         "* Hold X at its own level below VDDA once the chain has found it. The break is",
