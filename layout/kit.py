@@ -55,6 +55,44 @@ class Canvas:
         print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
 
 
+def res_high_po(canvas, x, y, width, length, head=2080):
+    """Draw one res_high_po segment upwards from its body's lower left corner; returns its two ends' met1 boxes.
+
+    The marker 66/13 is the body, so LVS reads l as its length. Each head carries one licon slot against
+    the marker's edge, under li1, mcon and met1.
+    """
+    canvas.box("res_marker", x, y, x + width, y + length)
+    canvas.box("poly", x, y - head, x + width, y + length + head)
+
+    # Implants over body and heads, rpm at least 1.27 um wide
+    middle = x + width // 2
+    rpm_half = max(width // 2 + 200, 635)
+    canvas.box("rpm", middle - rpm_half, y - head - 200, middle + rpm_half, y + length + head + 200)
+    canvas.box("psdm", x - 110, y - head - 110, x + width + 110, y + length + head + 110)
+    canvas.box("npc", x - 95, y - head - 95, x + width + 95, y + length + head + 95)
+
+    # Contact slot of each head
+    ends = []
+    for low, high in ((y - 2000, y), (y + length, y + length + 2000)):
+        canvas.box("licon", middle - 95, low, middle + 95, high)
+        canvas.box("li1", middle - 175, low, middle + 175, high)
+        mx1, my1, mx2, my2 = canvas.cuts("mcon", middle - 85, low, middle + 85, high, MCON)
+        canvas.box("met1", mx1 - 60, my1 - 30, mx2 + 60, my2 + 30)
+        ends.append((mx1 - 60, my1 - 30, mx2 + 60, my2 + 30))
+    return ends[0], ends[1]
+
+
+def cap_mim_m3_1(canvas, x, y, width, length):
+    """Draw one cap_mim_m3_1 from its capm's lower left corner; returns its met4 top and met3 bottom plates."""
+    canvas.box("capm", x, y, x + width, y + length)
+    bottom = (x - 500, y - 500, x + width + 500, y + length + 500)
+    canvas.box("met3", *bottom)
+    canvas.cuts("via3", x + 600, y + 600, x + width - 600, y + length - 600, (200, 800))
+    top = (x + 300, y + 300, x + width - 300, y + length - 300)
+    canvas.box("met4", *top)
+    return top, bottom
+
+
 def contact_row(canvas, x1, x2, y, metal=None):
     """Draw a diffusion contact row with its li1, and mcon and met1 over the metal span or the whole row."""
     lx1, ly1, lx2, ly2 = canvas.cuts("licon", x1, y[0], x2, y[1], LICON)
