@@ -11,7 +11,13 @@ CROSSINGS := ss_1v62_105 ff_1v98_m40 sf_1v62_m40 fs_1v62_105
 CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
 CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim trim_sign cal_decision modes
 FLOW_GDS := build/flow/results/sky130hd/aurim_cal/base/6_final.gds
-BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
+# Each drawn block has its script layout/BLOCK.py and its configuration signoff/BLOCK.toml.
+LAYOUT_BLOCKS := aurim_mirror aurim_load
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PICTURE := 1200 600
+PICTURE_aurim_mirror := 1600 400
+PICTURE_aurim_load := 800 440
+BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc load_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -85,10 +91,15 @@ signoff: venv netlist layout cosim
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
-# draw the mirror array into build/gds and render its picture into doc/
+# draw every drawn block into build/gds and render its picture into doc/
 layout:
-	$(PYTHON_EXE) layout/aurim_mirror.py
-	$(PYTHON_EXE) layout/render.py build/gds/aurim_mirror.gds doc/aurim_mirror_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 1600 400
+	$(foreach block,$(LAYOUT_BLOCKS),$(call draw_block,$(block)))
+
+define draw_block
+	$(PYTHON_EXE) layout/$(1).py
+	$(PYTHON_EXE) layout/render.py build/gds/$(1).gds doc/$(1)_layout.png $(LAYER_PROPERTIES) $(or $(PICTURE_$(1)),$(PICTURE)) layout/$(1).py
+
+endef
 
 # harden the calibration logic through the stock OpenROAD flow into build/flow, print its figures and render its picture into doc/
 flow:
@@ -96,13 +107,13 @@ flow:
 	$(PYTHON_EXE) layout/render.py $(FLOW_GDS) doc/aurim_cal_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp 600 600 "the stock OpenROAD flow (make flow)"
 
 drc: venv netlist layout
-	signoff run signoff/aurim_mirror.toml --only drc
+	@set -e; for block in $(LAYOUT_BLOCKS); do signoff run signoff/$$block.toml --only drc; done
 
 lvs: venv netlist layout
-	signoff run signoff/aurim_mirror.toml --only lvs
+	@set -e; for block in $(LAYOUT_BLOCKS); do signoff run signoff/$$block.toml --only lvs; done
 
 extract: venv netlist layout
-	signoff extract signoff/aurim_mirror.toml
+	@set -e; for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml; done
 
 # print OUT's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted array
 pex: extract
