@@ -17,9 +17,10 @@ BIAS_FLOOR_A = 3.5e-6
 # ngspice's line when the d_cosim model finds no matching compiled logic
 COSIM_MISMATCH = "mismatched XSPICE/co-simulator input counts"
 
-# mirror VDS, and VDS - VDSAT of the fold and the buffer's tail
+# mirror VDS, the fold's VSD, and VDS - VDSAT of the buffer's tail
 MIRROR_VDS = ("ref_bottom_vds", "ref_cascode_vds", "out_bottom_vds", "out_cascode_vds")
-MARGINS = ("fold_diode_margin", "fold_output_margin", "fold_cascode_margin", "tail_margin")
+FOLD_VSD = ("fold_diode_vsd", "fold_output_vsd", "fold_cascode_vsd")
+MARGINS = ("tail_margin",)
 
 
 def run_folder():
@@ -46,7 +47,7 @@ def value_at(x, y, point):
 
 
 def transfer(folder):
-    names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy", *MIRROR_VDS, *MARGINS]
+    names = ["iin", "vout", "load", "x", "vcasn", "vcasp", "copy", *MIRROR_VDS, *FOLD_VSD, *MARGINS]
     data = wrdata.read(folder / "transfer.dat", names)
     iin, vout = data["iin"], data["vout"]
 
@@ -86,7 +87,7 @@ def transfer(folder):
         tag = f"{level * 1e6:.0f}ua"
         for name in ("x", "vcasn", "vcasp"):
             say(f"{name}_v_{tag}", value_at(iin, data[name], level))
-        for name in MIRROR_VDS + MARGINS:
+        for name in MIRROR_VDS + FOLD_VSD + MARGINS:
             say(f"{name}_mv_{tag}", 1e3 * value_at(iin, data[name], level))
 
 

@@ -20,7 +20,7 @@ def transfer_columns(gain_error=0.0, low_end_error=0.0):
         "v-sweep": iin, "iin": iin, "vout": vout, "load": vout, "x": 0.7 * ones, "vcasn": 0.8 * ones,
         "vcasp": 0.4 * ones, "copy": ones * 4300.0 * 100e-6 / RATIO, "ref_bottom_vds": 0.3 * ones,
         "ref_cascode_vds": 0.3 * ones, "out_bottom_vds": 0.3 * ones, "out_cascode_vds": 0.4 * ones,
-        "fold_diode_margin": 0.1 * ones, "fold_output_margin": 0.1 * ones, "fold_cascode_margin": 0.2 * ones,
+        "fold_diode_vsd": 0.25 * ones, "fold_output_vsd": 0.25 * ones, "fold_cascode_vsd": 0.8 * ones,
         "tail_margin": 0.1 * ones,
     }
 

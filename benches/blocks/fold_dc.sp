@@ -71,35 +71,50 @@ if @vdesign[dc] < 0.5
 end
 
 * gain and its threshold-mismatch sigma at 5, 100 and 200 uA in
-* The sigma takes gm/I of one output finger, 5.86 mV um and two mains of 1400 um^2 each.
-set levels = ( 5u 100u 200u )
+* Take the mains' gm/I at X from inputs 5 % either side, as the log of the current ratio over the
+* change of VSG, since the extracted fold's devices cannot be probed. The sigma takes 5.86 mV um
+* and two mains of 1400 um^2 each.
+set levels = ( 5e-6 100e-6 200e-6 )
 set tags = ( low mid full )
 setplot const
 let k = 1
 while k <= 3
   set level = $levels[$&k]
   set tag = $tags[$&k]
+  alterparam iin = {$level*0.95}
+  reset
+  op
+  let x_current = -i(vx)
+  let vsg = v(vdda) - v(x)
+  set current_below = "$&x_current"
+  set vsg_below = "$&vsg"
+  alterparam iin = {$level*1.05}
+  reset
+  op
+  let gm_over_i = ln(-i(vx) / $current_below) / (v(vdda) - v(x) - $vsg_below)
+  set gm_over_i = "$&gm_over_i"
   alterparam iin = $level
   reset
   op
   let gain_pct = (i(vm) / -i(vx) - 1) * 100
-  let sigma_pct = @m.xfold.xmo1.msky130_fd_pr__pfet_01v8[gm]/@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[id]*5.86e-3/sqrt(700)*100
+  let sigma_pct = $gm_over_i * 5.86e-3 / sqrt(700) * 100
   echo "gain_error_{$tag}_pct = $&gain_pct"
   echo "gain_sigma_{$tag}_pct = $&sigma_pct"
   let k = k + 1
 end
 
 * headroom at full scale, 200 uA in and 93 uA at X
+* Read each device's VSD from labelled nets, for the same reason.
 let vx_v = v(x)
-let main_diode_mv = (v(vdda) - v(xfold.pa) - abs(@m.xfold.xmd1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let main_output_mv = (v(vdda) - v(xfold.pb) - abs(@m.xfold.xmo1.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_diode_mv = (v(xfold.pa) - v(x) - abs(@m.xfold.xcd.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-let cascode_output_mv = (v(xfold.pb) - v(load) - abs(@m.xfold.xco.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let main_diode_mv = (v(vdda) - v(xfold.pa))*1e3
+let main_output_mv = (v(vdda) - v(xfold.pb))*1e3
+let cascode_diode_mv = (v(xfold.pa) - v(x))*1e3
+let cascode_output_mv = (v(xfold.pb) - v(load))*1e3
 echo "vx_93u_v = $&vx_v"
-echo "main_diode_margin_mv = $&main_diode_mv"
-echo "main_output_margin_mv = $&main_output_mv"
-echo "cascode_diode_margin_mv = $&cascode_diode_mv"
-echo "cascode_output_margin_mv = $&cascode_output_mv"
+echo "main_diode_vsd_mv = $&main_diode_mv"
+echo "main_output_vsd_mv = $&main_output_mv"
+echo "cascode_diode_vsd_mv = $&cascode_diode_mv"
+echo "cascode_output_vsd_mv = $&cascode_output_mv"
 
 * gain with LOAD held at both ends of its range
 foreach held 10 460
