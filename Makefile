@@ -35,11 +35,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# regenerate the mirror netlist from its slot pattern
-netlist: spice/aurim_mirror.spice
+# regenerate the mirror netlist from its slot pattern and the fold's mains from its finger table
+netlist: spice/aurim_mirror.spice spice/aurim_fold.spice
 
 spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
 	python3 spice/aurim_mirror.py
+
+spice/aurim_fold.spice: spice/aurim_fold.py aurim/fold_fingers.py
+	python3 spice/aurim_fold.py
 
 bench: venv netlist layout
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
