@@ -7,6 +7,7 @@ LAYERS = {
     "npc": (95, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "rpm": (86, 20), "res_marker": (66, 13), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "text": (83, 44),
 }
 
 # Cut sizes and spaces, in nm
@@ -101,3 +102,81 @@ def contact_row(canvas, x1, x2, y, metal=None):
     mx1, my1, mx2, my2 = canvas.cuts("mcon", metal[0], ly1, metal[1], ly2, MCON)
     canvas.box("met1", mx1 - 60, my1 - 30, mx2 + 60, my2 + 30)
     return mx1 - 60, my1 - 30, mx2 + 60, my2 + 30
+
+
+# MOS fingers, in nm: each contact column's diffusion is 0.3 um wide, its cut 0.07 um from the gate
+CONTACT_REGION = 300
+GATE_GAP = 70
+DIFFUSION_SPACE = 270
+GATE_PAD = 500
+IMPLANTS = {"nfet": ("nsdm", "psdm"), "pfet": ("psdm", "nsdm")}
+
+
+def contact_column(canvas, x, y1, y2, metal=None):
+    """Draw a diffusion contact column centred at x over y1..y2; returns its met1 box.
+
+    Its li1 runs the whole column, its mcon and met1 only over the metal span when one is given.
+    """
+    lx1, ly1, lx2, ly2 = canvas.cuts("licon", x - 85, y1, x + 85, y2, LICON)
+    canvas.box("li1", lx1, ly1 - 80, lx2, ly2 + 80)
+    metal = metal or (ly1, ly2)
+    mx1, my1, mx2, my2 = canvas.cuts("mcon", x - 85, metal[0], x + 85, metal[1], MCON)
+    canvas.box("met1", mx1 - 45, my1 - 60, mx2 + 45, my2 + 60)
+    return mx1 - 45, my1 - 60, mx2 + 45, my2 + 60
+
+
+def finger_pitch(length):
+    return 2 * CONTACT_REGION + length + DIFFUSION_SPACE
+
+
+def mos_finger(canvas, kind, x, y, width, length, gate_top, mirrored=False, drain_metal=None):
+    """Draw one finger from its diffusion's lower left corner with its gate up to gate_top; returns its source and drain met1.
+
+    The source column is on the left, or on the right when mirrored. Each finger has its own diffusion,
+    so its junctions are those of a lone device, as the schematic's ad and as give them. The drain's
+    met1 covers only drain_metal when given.
+    """
+    right = x + 2 * CONTACT_REGION + length
+    canvas.box("diff", x, y, right, y + width)
+    canvas.box(IMPLANTS[kind][0], x - 125, y - 125, right + 125, y + width + 125)
+    gate = x + CONTACT_REGION
+    canvas.box("poly", gate, y - 130, gate + length, gate_top)
+    source_x, drain_x = gate - GATE_GAP - 85, gate + length + GATE_GAP + 85
+    if mirrored:
+        source_x, drain_x = drain_x, source_x
+    source = contact_column(canvas, source_x, y + 60, y + width - 60)
+    drain = contact_column(canvas, drain_x, y + 60, y + width - 60, drain_metal)
+    return source, drain
+
+
+def mos_device(canvas, kind, x, y, fingers, width, length):
+    """Draw a device of equal fingers, its gates joined by a poly strap above them with the contact at the left end.
+
+    Every second finger is mirrored, so that drains face drains and sources face sources across the gaps.
+    x is the gate contact's left edge and y the diffusion's bottom. Returns the fingers' (source, drain)
+    met1 boxes, the gate contact's met1 box and the device's right edge.
+    """
+    strap = y + width + 150
+    first = x + GATE_PAD
+    columns = []
+    for index in range(fingers):
+        columns.append(mos_finger(canvas, kind, first + index * finger_pitch(length), y, width, length, strap + 330,
+                                  mirrored=index % 2 == 1))
+    right = first + fingers * finger_pitch(length) - DIFFUSION_SPACE
+
+    # Strap and its contact
+    canvas.box("poly", x, strap, right - CONTACT_REGION, strap + 330)
+    canvas.box("licon", x + 80, strap + 80, x + 250, strap + 250)
+    canvas.box("npc", x - 20, strap - 20, x + 350, strap + 350)
+    canvas.box("li1", x + 80, strap, x + 250, strap + 330)
+    canvas.box("mcon", x + 80, strap + 80, x + 250, strap + 250)
+    gate = (x + 35, strap + 20, x + 295, strap + 310)
+    canvas.box("met1", *gate)
+    return columns, gate, right
+
+
+def tap_strip(canvas, kind, x1, x2, y1, y2):
+    """Draw the body tap strip of a row of kind's devices with its contact row; returns the row's met1 box."""
+    canvas.box("tap", x1, y1, x2, y2)
+    canvas.box(IMPLANTS[kind][1], x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    return contact_row(canvas, x1 + 120, x2 - 120, (y1 + 120, y2 - 120))
