@@ -27,7 +27,7 @@ Xbias pd track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda_bias 
 Xmirror sense x track vcasn clamp 0 aurim_mirror
 Vcasp_injection vcasp_fold vcasp dc 0 ac 0
 Xfold x load vcasp_fold pd_b vbp hold vdda_fold 0 aurim_fold
-CWX x 0 40f
+CWX x 0 2f
 Xload load 0 aurim_load
 Iload_injection 0 load dc 0 ac 0
 Xbuffer load vout vout ibias pd_buf pd_b 0 cmp 0 0 0 0 0 0 0 vdda_buffer 0 aurim_buffer

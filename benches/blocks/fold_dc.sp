@@ -16,7 +16,7 @@ Iin 0 sensed {iin}
 Vin sensed sense 0
 Xmirror sense out track vcasn clamp 0 aurim_mirror
 Vx out x 0
-CWX x 0 40f
+CWX x 0 2f
 Xfold x load vcasp pd_b vbp hold vdda 0 aurim_fold
 Vm load top 0
 Xload top 0 aurim_load
