@@ -1,17 +1,20 @@
 """Ratio shift under a threshold gradient."""
 
+import argparse
 import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+from collections import namedtuple
 
 from aurim import measure
 
 GRADIENT_V = 1e-3
 LAYOUT = pathlib.Path("build/gds/aurim_mirror.gds")
 CELL = "aurim_mirror"
+FOLD_SCHEMATIC = pathlib.Path("spice/aurim_fold.spice")
 DIRECTIONS = {
     "x": (1.0, 0.0),
     "y": (0.0, 1.0),
@@ -19,6 +22,7 @@ DIRECTIONS = {
     "antidiagonal": (math.sqrt(0.5), -math.sqrt(0.5)),
 }
 GROUPS = {"SENSE": "reference", "OUT": "output", "TRACK": "tracking", "VSS": "dummy"}
+SIDES = {"PA": "diode", "PB": "output", "VDDA": "dummy"}
 
 
 def environment(name):
@@ -103,7 +107,8 @@ def stacks(netlist_text, positions):
         if end not in GROUPS:
             raise ValueError(f"cascode {cascode['name']} of {net} ends on {end}, not on SENSE, OUT, TRACK or VSS")
         found.append({"net": net, "position": place, "group": GROUPS[end], "width": cascode["width"],
-                      "bottom": bottom["name"], "cascode": cascode["name"]})
+                      "bottom": bottom["name"], "cascode": cascode["name"],
+                      "devices": [bottom["name"], cascode["name"]]})
 
     # mark the narrow reference stack as the half unit
     reference = [stack for stack in found if stack["group"] == "reference"]
@@ -116,8 +121,33 @@ def stacks(netlist_text, positions):
     return found
 
 
-def pitch_units(found):
-    """Positions in slot pitches about the centre of the ratio stacks, and the pitch in um."""
+def fingers(netlist_text, positions):
+    """Labelled fold fingers, each with its position and side.
+
+    A label that names a device of the fold's schematic is that finger's place, and the finger's drain
+    gives its side. Every main finger must carry a label, so that none is left out of the gradient.
+    """
+    devices = {device["name"]: device for device in transistors(netlist_text, "aurim_fold")}
+    found = []
+    for name, place in positions.items():
+        device = devices.get(name)
+        if device is None:
+            continue
+        if device["drain"] not in SIDES:
+            raise ValueError(f"labelled device {name} has its drain on {device['drain']}, not on PA, PB or VDDA")
+        found.append({"net": name, "position": place, "group": SIDES[device["drain"]], "width": device["width"],
+                      "devices": [name]})
+    labelled = {finger["net"] for finger in found}
+    unlabelled = sorted(name for name, device in devices.items() if device["drain"] in ("PA", "PB") and name not in labelled)
+    if unlabelled:
+        raise ValueError(f"main fingers without a label in the layout: {', '.join(unlabelled)}")
+    if not any(finger["group"] == "diode" for finger in found) or not any(finger["group"] == "output" for finger in found):
+        raise ValueError("no labelled diode or output finger was found")
+    return found
+
+
+def pitch_units(found, measured=("output", "reference", "half")):
+    """Positions in slot pitches about the centre of the measured units, and the pitch in um."""
     def spacing(values):
         steps = sorted({round(b - a, 3) for a, b in zip(sorted(set(values)), sorted(set(values))[1:])})
         return steps[0] if steps else None
@@ -128,7 +158,7 @@ def pitch_units(found):
     pitch_y = spacing(ys) or pitch_x
     if pitch_x is None:
         raise ValueError("every stack sits in one column, so the x pitch is unknown")
-    ratio = [stack for stack in found if stack["group"] in ("output", "reference", "half")]
+    ratio = [stack for stack in found if stack["group"] in measured]
     centre_x = (min(s["position"][0] for s in ratio) + max(s["position"][0] for s in ratio)) / 2
     centre_y = (min(s["position"][1] for s in ratio) + max(s["position"][1] for s in ratio)) / 2
     for stack in found:
@@ -136,20 +166,39 @@ def pitch_units(found):
     return pitch_x, pitch_y
 
 
-def ideal_ratio(found):
-    width = {group: sum(s["width"] for s in found if s["group"] == group) for group in ("output", "reference", "half")}
-    return width["output"] / (width["reference"] + width["half"])
+def schematic_copy(text, cell, name):
+    """A cell's subcircuit from its schematic text under another name, so that it can sit beside the extracted one."""
+    lines = subcircuit(text, cell)
+    return "\n".join([re.sub(rf"(?i)^\.subckt\s+{cell}\b", f".subckt {name}", lines[0])] + lines[1:]) + "\n"
 
 
-def probe(instance, name):
-    return f"@m.xmirror.{instance}.msky130_fd_pr__nfet_01v8[{name}]"
+# What the gradient reads of each drawn block: its units, the groups of its ratio's numerator and
+# denominator, the ratio in the deck, and the schematic that names its devices when the extraction cannot
+Block = namedtuple("Block", "cell layout instance model units numerator denominator ratio schematic")
+BLOCKS = {
+    "mirror": Block(CELL, LAYOUT, "xmirror", "nfet", stacks, ("output",), ("reference", "half"),
+                    "-i(vout) / i(vin)", None),
+    "fold": Block("aurim_fold", pathlib.Path("build/gds/aurim_fold.gds"), "xfold", "pfet", fingers, ("output",), ("diode",),
+                  "i(vload) / -i(vout)", FOLD_SCHEMATIC),
+}
 
 
-def deck(header, netlist, found):
+def ideal_ratio(found, block=BLOCKS["mirror"]):
+    width = {group: sum(s["width"] for s in found if s["group"] == group) for group in block.numerator + block.denominator}
+    return sum(width[group] for group in block.numerator) / sum(width[group] for group in block.denominator)
+
+
+def probe(device, parameter, block=BLOCKS["mirror"]):
+    return f"@m.{block.instance}.{device}.msky130_fd_pr__{block.model}_01v8[{parameter}]"
+
+
+def deck(header, netlist, found, block=BLOCKS["mirror"], schematic=None):
+    fold = "aurim_fold_schematic" if schematic else "aurim_fold"
     lines = [
         "AURIM ratio gradient",
         f".include {header}",
         f".include {netlist}",
+        *([f".include {schematic}"] if schematic else []),
         "Vdda vdda 0 {vdd}",
         "Vdomain domain 0 {vdd_domain}",
         "Iref ref 0 100u",
@@ -159,42 +208,60 @@ def deck(header, netlist, found):
         "Xbias 0 track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias",
         "Xmirror sense out track vcasn clamp 0 aurim_mirror",
         "Vout out x 0",
-        "Xfold x load vcasp pd_b vbp hold vdda 0 aurim_fold",
-        "Xload load 0 aurim_load",
+        f"Xfold x load vcasp pd_b vbp hold vdda 0 {fold}",
+        "Vload load load_meter 0",
+        "Xload load_meter 0 aurim_load",
         "Xbuffer load vout vout ibias pd_buf pd_b 0 cmp 0 0 0 0 0 0 0 vdda 0 aurim_buffer",
         ".control",
         "op",
-        "let ratio = -i(vout) / i(vin)",
-        'echo "case nominal $&ratio"',
+        f"let ratio = {block.ratio}",
+        'set reference = "$&ratio"',
+        "let deviation = (ratio - $reference) * 1e9",
+        'echo "case nominal $reference $&deviation"',
     ]
-    devices = [(stack["slot"], name) for stack in found if stack["group"] != "dummy"
-               for name in (stack["bottom"], stack["cascode"])]
+    devices = [(unit["slot"], name) for unit in found if unit["group"] != "dummy" for name in unit["devices"]]
 
     # keep the kit's delvto as variables, since vectors die with the plot of each op
     for index, (_, name) in enumerate(devices):
-        lines += [f"let kit = {probe(name, 'delvto')}", f'set kit{index} = "$&kit"']
+        lines += [f"let kit = {probe(name, 'delvto', block)}", f'set kit{index} = "$&kit"']
     for direction, (ax, ay) in DIRECTIONS.items():
         for sign in (1, -1):
             for index, (slot, name) in enumerate(devices):
                 shift = sign * GRADIENT_V * (ax * slot[0] + ay * slot[1])
-                lines.append(f"alter {probe(name, 'delvto')} = $kit{index} {'-' if shift < 0 else '+'} {abs(shift):.9g}")
-            lines += ["op", "let ratio = -i(vout) / i(vin)", f'echo "case {direction}{"+" if sign > 0 else "-"} $&ratio"']
+                lines.append(f"alter {probe(name, 'delvto', block)} = $kit{index} {'-' if shift < 0 else '+'} {abs(shift):.9g}")
+            lines += ["op", f"let deviation = ({block.ratio} - $reference) * 1e9",
+                      f'echo "case {direction}{"+" if sign > 0 else "-"} $reference $&deviation"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(description="Print a drawn block's ratio shift under a linear threshold gradient.")
+    parser.add_argument("layout", nargs="?", type=pathlib.Path, help="the block's GDS, if not its usual one")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="mirror")
+    args = parser.parse_args(argv)
+    block = BLOCKS[args.block]
+    layout = args.layout or block.layout
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    layout = pathlib.Path(argv[0]) if argv else LAYOUT
 
     # positions from the drawn labels, groups from the netlist's connections
-    positions = label_positions(layout)
-    found = stacks(pathlib.Path(netlist).read_text(), positions)
-    pitch_x, pitch_y = pitch_units(found)
-    counts = {group: sum(1 for s in found if s["group"] == group) for group in ("output", "reference", "half", "tracking")}
-    print(f"gradient: {len(found)} unit stacks from {layout} and the netlist, {counts}, pitch {pitch_x:g} x {pitch_y:g} um")
-    for group in ("output", "reference", "half"):
+    # Take a block's devices from its schematic where the labels name them: the extraction renumbers
+    # devices and adds only capacitance, which moves no DC point.
+    positions = label_positions(layout, block.cell)
+    schematic = None
+    if block.schematic:
+        text = block.schematic.read_text()
+        schematic = folder / f"{block.cell}_schematic.spice"
+        schematic.write_text(schematic_copy(text, block.cell, f"{block.cell}_schematic"))
+    else:
+        text = pathlib.Path(netlist).read_text()
+    found = block.units(text, positions)
+    measured = block.numerator + block.denominator
+    pitch_x, pitch_y = pitch_units(found, measured)
+    counts = {group: sum(1 for s in found if s["group"] == group) for group in sorted({s["group"] for s in found})}
+    print(f"gradient: {len(found)} labelled units of {block.cell} from {layout}, {counts}, pitch {pitch_x:g} x {pitch_y:g} um")
+    for group in measured:
         slots = [s["slot"] for s in found if s["group"] == group]
         if slots:
             centroid = (sum(x for x, _ in slots) / len(slots), sum(y for _, y in slots) / len(slots))
@@ -202,25 +269,27 @@ def main(argv):
 
     # run every direction and sign in one deck
     path = folder / "gradient.sp"
-    path.write_text(deck(header, netlist, found))
+    path.write_text(deck(header, netlist, found, block, schematic))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "gradient.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?im)^error", result.stdout + result.stderr):
         raise SystemExit(f"ngspice failed on {path}; see {folder / 'gradient.log'}")
-    cases = dict(re.findall(r"(?m)^case (\S+) (\S+)$", result.stdout))
+    # Each case prints a rounded reference and its own deviation from it in parts per 1e9, since echo gives six digits
+    cases = {name: float(reference) + 1e-9 * float(deviation)
+             for name, reference, deviation in re.findall(r"(?m)^case (\S+) (\S+) (\S+)$", result.stdout)}
     expected = 1 + 2 * len(DIRECTIONS)
     if len(cases) != expected:
         raise SystemExit(f"ngspice printed {len(cases)} of {expected} cases; see {folder / 'gradient.log'}")
 
     # report each case and the worst
-    nominal = float(cases.pop("nominal"))
-    ideal = ideal_ratio(found)
+    nominal = cases.pop("nominal")
+    ideal = ideal_ratio(found, block)
     print(f"ratio_nominal = {nominal:.7g}")
     if abs(nominal / ideal - 1.0) > 0.02:
-        raise SystemExit(f"the nominal ratio {nominal:.5g} is more than 2 % from {ideal:.5g}, so the mirror is not at its operating point")
+        raise SystemExit(f"the nominal ratio {nominal:.5g} is more than 2 % from {ideal:.5g}, so {block.cell} is not at its operating point")
     shifts = {}
     for name, value in cases.items():
-        shifts[name] = 100.0 * (float(value) / nominal - 1.0)
+        shifts[name] = 100.0 * (value / nominal - 1.0)
         print(f"shift_{name.replace('+', '_plus').replace('-', '_minus')}_pct = {shifts[name]:.5g}")
     print(f"ratio_shift_pct = {abs(measure.worst(list(shifts.values()))):.5g}")
 

@@ -150,6 +150,63 @@ def test_pair_shift_matches_the_hand_value(tmp_path, monkeypatch, capsys):
     assert float(printed["ratio_shift_pct"]) == pytest.approx(abs(hand), rel=0.03)
 
 
+# Fold fingers
+
+FOLD = """* three fingers and a dummy
+.subckt aurim_fold X LOAD VCASP PD_B VBP HOLD VDDA VSS
+XMD_r0c1 PA X VDDA VDDA sky130_fd_pr__pfet_01v8 L=1.75 W=25 nf=1
+XMO_r0c2 PB X VDDA VDDA sky130_fd_pr__pfet_01v8 L=1.75 W=25 nf=1
+XMO_r1c1 PB X VDDA VDDA sky130_fd_pr__pfet_01v8 L=1.75 W=25 nf=1
+XDUMMY_r0c0 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 L=1.75 W=25 nf=1
+XCD X VCASP PA VDDA sky130_fd_pr__pfet_01v8 L=0.25 W=25 nf=1
+.ends
+"""
+FOLD_LABELS = {"XMD_r0c1": (2.0, 0.0), "XMO_r0c2": (4.0, 0.0), "XMO_r1c1": (2.0, 30.0),
+               "XDUMMY_r0c0": (0.0, 0.0), "X": (-5.0, -1.0)}
+
+
+def test_fold_labels_give_sides_and_positions(tmp_path):
+    layout = tmp_path / "fold.gds"
+    write_labels(layout, FOLD_LABELS, cell="aurim_fold")
+    found = gradient.fingers(FOLD, gradient.label_positions(layout, "aurim_fold"))
+    by_name = {finger["net"]: finger for finger in found}
+    print({name: (finger["group"], finger["position"]) for name, finger in by_name.items()})
+    assert set(by_name) == {"xmd_r0c1", "xmo_r0c2", "xmo_r1c1", "xdummy_r0c0"}
+    assert [by_name[name]["group"] for name in ("xmd_r0c1", "xmo_r0c2", "xdummy_r0c0")] == ["diode", "output", "dummy"]
+    assert gradient.pitch_units(found, ("output", "diode")) == (2.0, 30.0)
+    assert by_name["xmd_r0c1"]["slot"] == (-0.5, -0.5) and by_name["xmo_r1c1"]["slot"] == (-0.5, 0.5)
+    assert gradient.ideal_ratio(found, gradient.BLOCKS["fold"]) == 2.0
+
+
+def test_fold_finger_without_label_fails(tmp_path):
+    layout = tmp_path / "fold.gds"
+    write_labels(layout, {name: place for name, place in FOLD_LABELS.items() if name != "XMO_r1c1"}, cell="aurim_fold")
+    with pytest.raises(ValueError, match="without a label in the layout: xmo_r1c1"):
+        gradient.fingers(FOLD, gradient.label_positions(layout, "aurim_fold"))
+
+
+def test_fold_deck_takes_the_schematic_copy(tmp_path):
+    layout = tmp_path / "fold.gds"
+    write_labels(layout, FOLD_LABELS, cell="aurim_fold")
+    found = gradient.fingers(FOLD, gradient.label_positions(layout, "aurim_fold"))
+    gradient.pitch_units(found, ("output", "diode"))
+    block = gradient.BLOCKS["fold"]
+    text = gradient.deck("header.spice", "cells.spice", found, block, "copy.spice")
+    assert ".include copy.spice" in text and " aurim_fold_schematic\n" in text
+    assert "let deviation = (i(vload) / -i(vout) - $reference) * 1e9" in text
+    lines = [line for line in text.splitlines() if line.startswith("alter @m.xfold.xmd_r0c1.msky130_fd_pr__pfet_01v8[delvto]")]
+    assert len(lines) == 2 * len(gradient.DIRECTIONS)
+    assert lines[0].endswith("- 0.0005") and lines[1].endswith("+ 0.0005")
+    assert "xdummy_r0c0" not in text
+
+
+def test_schematic_copy_renames_only_the_subcircuit():
+    copy = gradient.schematic_copy(FOLD, "aurim_fold", "aurim_fold_schematic")
+    print(copy)
+    assert copy.startswith(".subckt aurim_fold_schematic X LOAD")
+    assert copy.rstrip().endswith(".ends") and copy.count("XMO_r0c2 PB X") == 1
+
+
 # Generated netlist
 
 def test_committed_mirror_netlist_is_current():
