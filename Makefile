@@ -59,7 +59,7 @@ wake: venv netlist layout
 	$(SIM) wake --corner $(CORNER)
 
 gradient: venv netlist layout
-	$(SIM) gradient --corner $(CORNER)
+	$(SIM) gradient fold_gradient --corner $(CORNER)
 
 # run the calibrated mode's benches at one corner: the trim's 128 codes, the decision time and the mode changes
 trim: venv netlist layout
@@ -119,9 +119,10 @@ lvs: venv netlist layout
 extract: venv netlist layout
 	@set -e; for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml; done
 
-# print OUT's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted array
+# print OUT's and X's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted blocks
 pex: extract
 	python3 -m aurim.wiring build/extracted/aurim_mirror.spice --net OUT --to VSS,SENSE
+	python3 -m aurim.wiring build/extracted/aurim_fold.spice --cell aurim_fold --net X --to VSS,HOLD,LOAD
 	signoff sim signoff/aurim_mirror.toml mirror_mc --corner tt_1v80_27 --samples 30
 	@set -e; for corner in $(SIGNOFF_CORNERS); do $(SIM) psrr --corner $$corner; done
 	$(SIM) transfer --corner tt_1v80_27

@@ -7,8 +7,8 @@ LENGTH = 1.75
 DRAINS = {"D": "PA", "O": "PB", "DUMMY": "VDDA"}
 
 # Each row's active fingers from left to right, D on the diode side (PA) and O on the output side (PB).
-# The pattern is its own mirror image and the next row swaps the sides, so the two sides share their
-# first and second moments along x, y and both diagonals, and their third along x.
+# The pattern is its own mirror image and the two middle rows swap the sides, so the two sides share
+# their first and second moments along x, y and both diagonals, and their third along x.
 ROW_SIDES = (
     "DOODODDOODDODOOD",
     "ODDODOODDOODODDO",

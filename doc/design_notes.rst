@@ -169,6 +169,21 @@ Via enclosure on the OUT pad
 Net names follow the labels
    The extraction names each middle net after the label text drawn on it, not after the schematic. With two labels traded on a copy of the GDS, LVS still matched and the output stack's middle net took a reference unit's name. A wrong label therefore passes every check, so the label is drawn by the same call as its stack, and the gradient command takes only the label's position and reads the group from the cascode's connection.
 
+Fold layout
+-----------
+
+Rejection lost to the drawn fold
+   With the fold first drawn and extracted, the worst rejection from 1 to 100 MHz fell to 28.9 dB at 50 MHz at ss_1v62_m40 (psrr, fold and array extracted, against 30.7 dB with the fold's schematic). PB had 176 fF to VDDA, because each finger's drain sat 0.27 um from the next finger's source, and the output cascode passes PB's ripple into LOAD. Every second finger is now mirrored so that drains face drains, the drain columns carry met1 only at their via, and the well no longer runs under the PA and PB trunks. PB now has 46 fF to VDDA and the figure reads 30.1 dB at ss_1v62_m40.
+
+Filter coupled through its bottom plate
+   Magic couples the MIM capacitor's top plate to whatever lies below its met3 bottom plate. Over the hold's PMOS rows that gave LOAD 2.5 fF to VDDA, which at 50 MHz costs about 0.1 dB of rejection at ss_1v62_m40. The filter now lies below the device rows over no other net.
+
+Replica junctions counted twice
+   XCX has drain and source on PBC. In the extracted netlist each XCX drain carries its own area and one device carries the whole of PBC's area again, 216 instead of 144 um^2, and the gate beside each contact adds 44 fF from PBC to VSS. The cancellation branch then draws more than X's copy, and the rejection at 1 MHz reads 46.2 dB at tt_1v80_27 against 53.9 dB with the fold's schematic (psrr, same route estimate at X), and the wake at 100 uA takes 1.12 us at ss_1v62_m40 against 0.88 us. A copy of the extraction with the area counted once and without that coupling gives 0.89 us. The extraction is the sign-off's own, so this stays open.
+
+Gradient below the printed digits
+   The fold's common-centroid pattern leaves a shift under 1e-6 of its ratio, below the six digits that ngspice's echo prints, so every gradient case read the nominal ratio. Each case now prints a rounded reference and its own deviation from it in parts per 1e9.
+
 Benches
 -------
 

@@ -14,7 +14,7 @@ AURIM is a current-sense front-end hard macro on SKY130 for the power-gating con
             +--> RDY                                (4.3 kohm)  CAL OT[6:0]
 ```
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The mirror array is the only drawn block. The sign-off simulates it from its extraction and every other block from its schematic, with an estimated 40 fF at node X for the route from the array to the fold.
+The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The fold's mains are typed into spice/aurim_fold.spice from the finger table in aurim/fold_fingers.py by spice/aurim_fold.py, and the same table draws the fold with layout/aurim_fold.py. The sign-off simulates the array and the fold from their extraction and every other block from its schematic, with an estimated 2 fF at node X for the route from the array's OUT pin to the fold's X pin.
 
 ## Ports
 
@@ -114,6 +114,16 @@ The chain rows judge VOUT against each sample's own load value, with the load cu
 
 The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, the half unit and half dummy in the middle row, and a ring of dummies with the tracking unit at the right end of the middle row. Each unit stack has its own p-tap strip and carries its middle node's net name as a label. The units sit at a pitch of 14.0 um by 8.5 um. The SENSE, VSS and OUT drains land on three met2 tracks above each row, with VSS between SENSE and OUT, and a met3 link joins the OUT tracks next to the centre. `make pex` reports OUT's extracted capacitance as 44.9 fF to VSS and 7.3 fF to SENSE, 63.3 fF in all. signoff/aurim_mirror.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (131 devices and 6 ports), and the ratio spread on the extracted array (0.408 % against 0.5 %).
 
+## Fold
+
+![PMOS fold](doc/aurim_fold_layout.png)
+
+The fold is 114.5 by 118.4 um. Its mains are 32 fingers a side of W 25 um and L 1.75 um, in four rows of 16 with a dummy finger at each end whose gate, source and drain are on VDDA. A row reads DOODODDOODDODOOD from left to right (D for the diode side, O for the output side), which is its own mirror image, and the rows between swap the sides, so that both sides share their centroid and their second moments along x, y and both diagonals. Each finger has its own diffusion, every second finger is mirrored so that drains face drains and sources face sources, and n-tap strips run between the rows. Each finger carries its instance name as a label at the centre of its gate.
+
+The gates are contacted under a met1 bus over each row. X runs from the buses on a met3 trunk between two VDDA trunks, under a VDDA met4 strip and over the n-well, to its pin on the bottom edge. The cascodes, the cancellation branch, the power-down switch and the hold devices sit in five rows to the left, each with its own met2 channel, and the 4 pF LOAD filter lies below them over no other net. The other pins are on met3 at the top edge.
+
+`make pex` reports X's wiring capacitance within the fold as 4.3 fF to VSS and 0.6 fF to HOLD, and 209 fF to VDDA. signoff/aurim_fold.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS, and the fold's 1:1 error at 46.5 uA on the extracted fold (0.054, 0.037 and 0.066 % at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, against 0.15 %). Under a threshold gradient of 1 mV per finger pitch the 1:1 copy moves by less than 0.0001 % at every corner (fold_gradient, extracted fold).
+
 ## Calibration logic's layout
 
 ![aurim_cal after routing](doc/aurim_cal_layout.png)
@@ -164,13 +174,13 @@ make test
 | `make logic` | runs the offset search's logic, aurim_cal, in its Icarus testbench against a behavioural macro and prints logic_failures and logic_cases |
 | `make calibrate CORNER=...` | runs aurim_cal in d_cosim on the transistor-level macro at one corner, from START to DONE at 10 uA, and prints the code found, the residual offset and the search's time |
 | `make cosim` | compiles aurim_cal for d_cosim into build/cosim, which the mixed-signal bench loads |
-| `make gradient` | prints the ratio shift under a threshold gradient along x, y and both diagonals |
-| `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern |
-| `make layout` | draws build/gds/aurim_mirror.gds and renders doc/aurim_mirror_layout.png |
+| `make gradient` | prints the array's and the fold's ratio shift under a threshold gradient along x, y and both diagonals |
+| `make netlist` | writes spice/aurim_mirror.spice again from the slot pattern, and the fold's mains in spice/aurim_fold.spice from the finger table |
+| `make layout` | draws every block listed in the Makefile's LAYOUT_BLOCKS into build/gds and renders its picture into doc/ |
 | `make flow` | runs aurim_cal through the stock OpenROAD flow into build/flow, prints its slack and violations at the slow and fast corners, and renders doc/aurim_cal_layout.png |
-| `make drc`, `make lvs` | runs signoff's DRC or LVS on the drawn array |
-| `make extract` | writes the extracted array to build/extracted/aurim_mirror.spice |
-| `make pex` | extracts the array, prints OUT's capacitance to VSS and to SENSE, and runs the ratio spread and the front end's rejection and transfer on the extraction |
+| `make drc`, `make lvs` | runs signoff's DRC or LVS on every drawn block |
+| `make extract` | writes each drawn block's extraction to build/extracted/ |
+| `make pex` | extracts the drawn blocks, prints OUT's capacitance to VSS and to SENSE and X's within the fold, and runs the ratio spread and the front end's rejection and transfer on the extraction |
 | `make corners` | runs every bench that is not sampled at the four crossing corners, outside CI, and writes doc/corners.rst with every row judged met or missed at each crossing |
 | `make linearity` | sweeps the model against the transistors from 5 to 200 uA at the three corners into build/linearity, outside CI |
 | `make datasheet` | runs the datasheet's simulations and draws its curves and tables into doc/datasheet (run `make signoff` and `make linearity` first). `python3 -m aurim.datasheet --calibrated-only` runs and draws the calibrated mode's part alone, without either |
