@@ -193,7 +193,6 @@ def probe(device, parameter, block=BLOCKS["mirror"]):
 
 
 def deck(header, netlist, found, block=BLOCKS["mirror"], schematic=None):
-    fold = "aurim_fold_schematic" if schematic else "aurim_fold"
     lines = [
         "AURIM ratio gradient",
         f".include {header}",
@@ -208,7 +207,7 @@ def deck(header, netlist, found, block=BLOCKS["mirror"], schematic=None):
         "Xbias 0 track vcasn vcasp ibias pd_buf pd_b clamp rdy sense vbp hold vdda 0 aurim_bias",
         "Xmirror sense out track vcasn clamp 0 aurim_mirror",
         "Vout out x 0",
-        f"Xfold x load vcasp pd_b vbp hold vdda 0 {fold}",
+        "Xfold x load vcasp pd_b vbp hold vdda 0 aurim_fold",
         "Vload load load_meter 0",
         "Xload load_meter 0 aurim_load",
         "Xbuffer load vout vout ibias pd_buf pd_b 0 cmp 0 0 0 0 0 0 0 vdda 0 aurim_buffer",
@@ -219,6 +218,8 @@ def deck(header, netlist, found, block=BLOCKS["mirror"], schematic=None):
         "let deviation = (ratio - $reference) * 1e9",
         'echo "case nominal $reference $&deviation"',
     ]
+    if schematic:
+        lines = [re.sub(rf" {block.cell}$", f" {block.cell}_schematic", line) for line in lines]
     devices = [(unit["slot"], name) for unit in found if unit["group"] != "dummy" for name in unit["devices"]]
 
     # keep the kit's delvto as variables, since vectors die with the plot of each op
