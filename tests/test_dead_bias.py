@@ -17,12 +17,13 @@ def project_copy(folder):
     for name in ("spice", "benches", "signoff", "aurim", "tests", "layout"):
         shutil.copytree(ROOT / name, folder / name)
 
-    # bring the drawn array, which the sign-off extracts
-    layout = ROOT / "build" / "gds" / "aurim_mirror.gds"
-    if not layout.is_file():
-        pytest.fail(f"{layout} is missing; run make layout first")
+    # bring the drawn array and fold, which the sign-off extracts
     (folder / "build" / "gds").mkdir(parents=True)
-    shutil.copy(layout, folder / "build" / "gds")
+    for block in ("aurim_mirror", "aurim_fold"):
+        layout = ROOT / "build" / "gds" / f"{block}.gds"
+        if not layout.is_file():
+            pytest.fail(f"{layout} is missing; run make layout first")
+        shutil.copy(layout, folder / "build" / "gds")
     return folder
 
 
