@@ -12,11 +12,12 @@ CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
 CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim trim_sign cal_decision modes
 FLOW_GDS := build/flow/results/sky130hd/aurim_cal/base/6_final.gds
 # Each drawn block has its script layout/BLOCK.py and its configuration signoff/BLOCK.toml.
-LAYOUT_BLOCKS := aurim_mirror aurim_load
+LAYOUT_BLOCKS := aurim_mirror aurim_load aurim_fold
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PICTURE := 1200 600
 PICTURE_aurim_mirror := 1600 400
 PICTURE_aurim_load := 800 440
+PICTURE_aurim_fold := 640 660
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc load_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.
@@ -35,11 +36,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# regenerate the mirror netlist from its slot pattern
-netlist: spice/aurim_mirror.spice
+# regenerate the mirror netlist from its slot pattern and the fold's mains from its finger table
+netlist: spice/aurim_mirror.spice spice/aurim_fold.spice
 
 spice/aurim_mirror.spice: spice/aurim_mirror.py aurim/pattern.py
 	python3 spice/aurim_mirror.py
+
+spice/aurim_fold.spice: spice/aurim_fold.py aurim/fold_fingers.py
+	python3 spice/aurim_fold.py
 
 bench: venv netlist layout
 	$(SIM) $(FRONT_END_BENCHES) --corner $(CORNER)
@@ -55,7 +59,7 @@ wake: venv netlist layout
 	$(SIM) wake --corner $(CORNER)
 
 gradient: venv netlist layout
-	$(SIM) gradient --corner $(CORNER)
+	$(SIM) gradient fold_gradient --corner $(CORNER)
 
 # run the calibrated mode's benches at one corner: the trim's 128 codes, the decision time and the mode changes
 trim: venv netlist layout
@@ -115,9 +119,10 @@ lvs: venv netlist layout
 extract: venv netlist layout
 	@set -e; for block in $(LAYOUT_BLOCKS); do signoff extract signoff/$$block.toml; done
 
-# print OUT's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted array
+# print OUT's and X's extracted capacitance, then run the ratio spread, the rejection at every corner and the transfer on the extracted blocks
 pex: extract
 	python3 -m aurim.wiring build/extracted/aurim_mirror.spice --net OUT --to VSS,SENSE
+	python3 -m aurim.wiring build/extracted/aurim_fold.spice --cell aurim_fold --net X --to VSS,HOLD,LOAD
 	signoff sim signoff/aurim_mirror.toml mirror_mc --corner tt_1v80_27 --samples 30
 	@set -e; for corner in $(SIGNOFF_CORNERS); do $(SIM) psrr --corner $$corner; done
 	$(SIM) transfer --corner tt_1v80_27
