@@ -185,7 +185,7 @@ Filter coupled through its bottom plate
    Magic couples the MIM capacitor's top plate to whatever lies below its met3 bottom plate. Over the hold's PMOS rows that gave LOAD 2.5 fF to VDDA, which at 50 MHz costs about 0.1 dB of rejection at ss_1v62_m40. The filter now lies below the device rows over no other net.
 
 Replica junctions counted twice
-   XCX has drain and source on PBC. In the extracted netlist each XCX drain carries its own area and one device carries the whole of PBC's area again, 216 instead of 144 um^2, and the gate beside each contact adds 44 fF from PBC to VSS. The cancellation branch then draws more than X's copy, and the rejection at 1 MHz reads 46.2 dB at tt_1v80_27 against 53.9 dB with the fold's schematic (psrr, same route estimate at X), and the wake at 100 uA takes 1.12 us at ss_1v62_m40 against 0.88 us. A copy of the extraction with the area counted once and without that coupling gives 0.89 us. The extraction is the sign-off's own, so this stays open.
+   XCX has drain and source on PBC. In the extracted netlist each XCX drain carries its own area and one device carries the whole of PBC's area again, 216 instead of 144 um^2, and the gate beside each contact adds 44 fF from PBC to VSS. The cancellation branch then drew more than X's copy, and with 20 replicas the rejection at 1 MHz read 46.2, 47.1 and 47.6 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against the 45 dB that the design keeps (psrr, fold and array extracted). The replicas were sized again on the extraction, each count drawn and extracted with the 4 pF filter: 16 gave 51.0, 53.5 and 52.0 dB at 1 MHz and 33.0, 30.2 and 33.0 dB as the band's worst, 12 gave 62.8, 59.1 and 61.9 dB and 34.0, 30.4 and 33.5 dB, and 10 gave 66.1, 53.7 and 74.7 dB and 34.3, 30.6 and 33.7 dB. The fold keeps 12. The band's worst at ss_1v62_m40 lies near 50 MHz, where VDDA to LOAD is already 34 dB down and the buffer's own path adds to it, so the filter went from 4 to 5 pF, which gave 35.3, 30.9 and 34.6 dB (psrr, same runs).
 
 Gradient below the printed digits
    The fold's common-centroid pattern leaves a shift under 1e-6 of its ratio, below the six digits that ngspice's echo prints, so every gradient case read the nominal ratio. Each case now prints a rounded reference and its own deviation from it in parts per 1e9.

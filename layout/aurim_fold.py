@@ -39,14 +39,17 @@ TRUNK_PITCH = 1200
 TRUNK_HALF = 300
 MAIN_GAP = 1500
 
+# Junction replicas of the cancellation branch, as many as the netlist holds
+REPLICAS = sum(1 for line in NETLIST.read_text().splitlines() if line.startswith("XCX"))
+
 # Small devices in rows from the top down, each row's devices left to right, with their kind and widest finger.
 # Those on X sit at the right ends of the top two rows, so that X's tracks stay short and few stubs cross them.
 SMALL_ROWS = (
-    ("pfet", 5500, ("XCO", "XRC", "XHS2", "XHWP", "XSW", "XCD")),
+    ("pfet", 5500, ("XCO", "XRC", "XPC", "XHS2", "XHWP", "XSW", "XCD")),
     ("nfet", 5500, ("XHI1", "XHB5", "XHB3", "XHB4", "XHP1", "XHP5", "XHR2", "XHR3", "XHA1", "XHA2", "XHA3", "XHS1", "XHW")),
     ("pfet", 5500, ("XHI2", "XHB1", "XHB2", "XHP2", "XHP4", "XHR0")),
     ("pfet", 5500, ("XHP3", "XHR1")),
-    ("nfet", 12000, tuple(f"XCX{index}" for index in range(20))),
+    ("nfet", 12000, tuple(f"XCX{index}" for index in range(REPLICAS))),
 )
 SMALL_TOP = 106500
 DEVICE_GAP = 300
@@ -57,7 +60,7 @@ COLUMN_GAP = 1500
 
 # The LOAD filter lies under the left trunks' ends, over no other net: Magic couples its top plate through the
 # bottom plate to whatever lies below, and VDDA there would reach LOAD.
-MIM_SIDE = 44700
+MIM_SIDE = 50000
 PLATE_SPACE = 1700
 SPACING = {"met1": 140, "met2": 140, "met3": 300}
 PORTS = ("X", "LOAD", "VCASP", "PD_B", "VBP", "HOLD", "VDDA", "VSS")

@@ -118,9 +118,9 @@ The array is 197.5 by 45.2 um. It holds the 3 x 11 units of the slot pattern, th
 
 ![PMOS fold](doc/aurim_fold_layout.png)
 
-The fold is 114.5 by 118.4 um. Its mains are 32 fingers a side of W 25 um and L 1.75 um, in four rows of 16 with a dummy finger at each end whose gate, source and drain are on VDDA. A row reads DOODODDOODDODOOD from left to right (D for the diode side, O for the output side), which is its own mirror image, and the rows between swap the sides, so that both sides share their centroid and their second moments along x, y and both diagonals. Each finger has its own diffusion, every second finger is mirrored so that drains face drains and sources face sources, and n-tap strips run between the rows. Each finger carries its instance name as a label at the centre of its gate.
+The fold is 113.7 by 123.7 um. Its mains are 32 fingers a side of W 25 um and L 1.75 um, in four rows of 16 with a dummy finger at each end whose gate, source and drain are on VDDA. A row reads DOODODDOODDODOOD from left to right (D for the diode side, O for the output side), which is its own mirror image, and the rows between swap the sides, so that both sides share their centroid and their second moments along x, y and both diagonals. Each finger has its own diffusion, every second finger is mirrored so that drains face drains and sources face sources, and n-tap strips run between the rows. Each finger carries its instance name as a label at the centre of its gate.
 
-The gates are contacted under a met1 bus over each row. X runs from the buses on a met3 trunk between two VDDA trunks, under a VDDA met4 strip and over the n-well, to its pin on the bottom edge. The cascodes, the cancellation branch, the power-down switch and the hold devices sit in five rows to the left, each with its own met2 channel, and the 4 pF LOAD filter lies below them over no other net. The other pins are on met3 at the top edge.
+The gates are contacted under a met1 bus over each row. X runs from the buses on a met3 trunk between two VDDA trunks, under a VDDA met4 strip and over the n-well, to its pin on the bottom edge. The cascodes, the cancellation branch, the power-down switch and the hold devices sit in five rows to the left, each with its own met2 channel, and the 5 pF LOAD filter lies below them over no other net. The other pins are on met3 at the top edge.
 
 `make pex` reports X's wiring capacitance within the fold as 4.3 fF to VSS and 0.6 fF to HOLD, and 209 fF to VDDA. signoff/aurim_fold.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS, and the fold's 1:1 error at 46.5 uA on the extracted fold (0.054, 0.037 and 0.066 % at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, against 0.15 %). Under a threshold gradient of 1 mV per finger pitch the 1:1 copy moves by less than 0.0001 % at every corner (fold_gradient, extracted fold).
 
