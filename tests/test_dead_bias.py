@@ -17,9 +17,9 @@ def project_copy(folder):
     for name in ("spice", "benches", "signoff", "aurim", "tests", "layout"):
         shutil.copytree(ROOT / name, folder / name)
 
-    # bring the drawn array and fold, which the sign-off extracts
+    # bring every drawn block, which the sign-off extracts
     (folder / "build" / "gds").mkdir(parents=True)
-    for block in ("aurim_mirror", "aurim_fold"):
+    for block in re.findall(r'(?m)^layout = "build/gds/(\w+)\.gds"', (ROOT / "signoff" / "aurim.toml").read_text()):
         layout = ROOT / "build" / "gds" / f"{block}.gds"
         if not layout.is_file():
             pytest.fail(f"{layout} is missing; run make layout first")

@@ -69,4 +69,4 @@ def test_with_schematic_swaps_one_cell(tmp_path):
                        ".subckt aurim_load TOP VSS\nR1 TOP VSS 4.3k\n.ends\n")
     text = decks.with_schematic(netlist, ["aurim_fold"], tmp_path / "swapped.spice").read_text()
     assert "X0 LOAD X" not in text and "R1 TOP VSS 4.3k" in text
-    assert text.count(".subckt aurim_fold ") == 1 and "XMD1 PA X VDDA VDDA" in text
+    assert text.count(".subckt aurim_fold ") == 1 and "XCD X VCASP PA VDDA" in text
