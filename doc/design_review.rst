@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of AURIM went through three design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), one of the plan for the drawn array and the model (findings 13 to 17), and one of the plan for the wake at every input and the calibrated mode (findings 18 to 22). A review repair (R1 to R8) is a fault that was found by running a landed design on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
+The plan of AURIM went through four design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), one of the plan for the drawn array and the model (findings 13 to 17), one of the plan for the wake at every input and the calibrated mode (findings 18 to 22), and one of the plan for drawing the whole macro (findings 23 to 27). A review repair (R1 to R10) is a fault that was found by running a landed design on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
 
-The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic.
+The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic. The rows of findings 23 to 26 and repairs R9 and R10 come from the run of .ci/run on 2026-12-26, with the array, the fold and the load extracted.
 
 Findings and repairs
 --------------------
@@ -156,6 +156,30 @@ Findings and repairs
      - The mixed-signal bench cal_mixed runs aurim_cal in d_cosim (Icarus) on the transistor-level macro at the three corners, with 5 fixed-seed samples at each, from START to DONE at the 2 MHz clock. The logic's testbench and the flow stay without corners, and the 30-sample statistics come from cal_search, the DC search on transistors.
      - run
      - With 6 clocks a bit on a copy of the logic, which leaves CMP 1.75 us after its synchroniser, cal_mixed ended two of its five samples at ss_1v62_m40 one code below the code that 10 clocks find, with residuals of -0.231 and -0.190 mV against a step of 0.141 mV, and one sample at tt_1v80_27 one code above, at +0.061 mV. cal_mixed at every corner, rows cal_residual_max and cal_time (``signoff sim`` of cal_mixed with its 5 samples at each corner): the largest residual is 0.105, 0.138 and 0.040 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 against 0.3 mV, and every search takes 39.25 us against 100 us. At tt_1v80_27 the five samples end on the same codes as cal_search's first five samples (9, -19, 3, -11 and -2) with residuals within 3 uV of its own. The planted fault cal_lsb_first, which sets the bits LSB first, leaves residuals of 0.71 to 4.47 mV at tt_1v80_27 and fails cal_residual_max, as well as 251 checks of the logic's testbench.
+   * - 23
+     - X's capacitance to nodes that do not follow VDDA is far above the 100 fF budget, and the fixed poly branch of the old cancellation rolls off near 11 MHz while the fold's pole sits near 12 to 17 MHz, so the rejection from 1 to 100 MHz falls to 20.2 dB near 42 MHz at ss_1v62_m40.
+     - serious
+     - The cancellation now matches X in kind and tracks the fold's pole: a PMOS in the fold's own bias in series with NMOS junction replicas of the array's output cascodes, its node parked at VDDA in power-down, and a 5 pF MIM on LOAD (design notes, "Rejection hole between 1 and 100 MHz", "Slow wake from the cancellation branch" and "Replica junctions counted twice"). psrr_band_worst gates at 30 dB and supply_rejection_margin holds 45 dB at 1 MHz.
+     - run
+     - psrr on the landed design gave 25.8, 20.2 and 29.8 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with VDDA to LOAD at -20.6 dB at 20 MHz at ss_1v62_m40. psrr_band_worst now reads 35.3, 30.9 and 34.6 dB and supply_rejection_margin 62.8, 59.3 and 61.9 dB, VDDA to LOAD at 20 MHz is -37.3 dB at ss_1v62_m40, and x_capacitance reads 179.9, 206.4 and 161.9 fF with the fold and array extracted.
+   * - 24
+     - Benches behind locked rows read devices (the fold's and the buffer's in transfer, the bias current in startup, the pair's gm and the sinks' currents in trim, the block benches for the model), so each would be void once its block is extracted.
+     - serious
+     - Every deck that prints a judged figure meters currents through zero-volt sources of the bench and reads labelled nets. The bias line is brought out of the open macro through a meter, gm and output conductance come from small steps at ports, and the model's and trim's buffer figures come from a copy of the run's netlist with the buffer's schematic, which each says in its output.
+     - run
+     - The whole sign-off with the fold and load extracted (53 of 53 rows). Each changed bench was rerun at tt_1v80_27 before and after, and every judged figure read as before within its noise (start_us 0.452 and 0.455 us, the model's ratio spread within 0.06 %).
+   * - 25
+     - The fold's finger fault patches a netlist that no longer acts once the fold is extracted, and a layout slip that keeps LVS clean moves no DC figure.
+     - serious
+     - The fold's netlist and layout come from one finger table. fold_finger drops one finger from the table, so both views lose it, and fold_swap trades two fingers of opposite sides in the table's placement only.
+     - run
+     - faults of the sign-off: fold_finger fails slope_error (-2.93 to -3.19 %) and model_slope_error (-2.87 to -3.19 %), fold_swap fails fold_gradient (0.099 to 0.152 % against 0.05 %) while LVS still matches, and the nine other faults are still caught.
+   * - 26
+     - A fold of one row of 100 um fingers fails Magic's LU.3, since the middle of each finger lies too far from a tap.
+     - moderate
+     - Each main is 32 fingers of W 25 um in four rows of 16 with n-tap strips between the rows and a dummy at each end, in a common-centroid pattern along x, y and both diagonals.
+     - reading
+     - drc of signoff/aurim_fold.toml in both decks, and fold_gradient at every corner (under 0.0001 % against 0.05 %).
    * - R1
      - make test stopped on a fresh clone with "No module named pytest", and the README asked for a venv made by hand.
      - serious
@@ -204,6 +228,18 @@ Findings and repairs
      - psrr prints the worst rejection from 1 to 100 MHz and its frequency, reported by the own row psrr_band_worst, so that a change that deepens the dip shows.
      - run
      - psrr_band_worst read 21.2 dB at ss_1v62_m40 on the landed design before the calibrated mode, and 25.8, 20.2 and 29.8 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with its switches in. The Miller switch first took ss_1v62_m40 to 19.5 dB, and its gate is now filtered (design notes, "Miller switch carried the supply's ripple"). A copy without the Miller switch gave 21.1 dB, so the 0.8 dB left at ss_1v62_m40 comes with the switch itself.
+   * - R9
+     - aurim_bias held two instances named XR1 and two named XR2 (the beta multiplier's resistors and the RDY inverter), which a CDL netlist and LVS refuse.
+     - moderate
+     - The inverter's instances are XRDY1 and XRDY2.
+     - run
+     - tests/test_netlists.py fails on the old netlist and passes now. bias_dc and bias_startup print the same figures before and after at tt_1v80_27.
+   * - R10
+     - The sign-off noted at every run that operating points of cal_decision converged only by ngspice's transient fallback: five bisection steps near the trip, the gain's upper point and the start of the exit transient at tt_1v80_27, four steps at ss_1v62_m40. The fallback's end point was still drifting and put OUT at 0.789 V against 0.740 V.
+     - moderate
+     - The operating points with CAL high run at a relative tolerance of 1e-5 with ngspice's noopiter option, which goes straight to gmin stepping, and the transients run at 1e-6 as before.
+     - run
+     - cal_decision at the three corners with no fallback: the decision time is 1.71, 2.24 and 0.99 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, within 1.2 ns of the times before.
    * - M1
      - The DC model is not independent of the transistors: its block benches run the same subcircuits at the chain's own node voltages, so its agreement shows the split into terms and the equations, not separate physics.
      - moderate
