@@ -12,12 +12,13 @@ CROSSINGS_CONFIG := signoff/crossings/aurim_crossings.toml
 CROSSING_BENCHES := transfer psrr wake supply noise stability startup gradient model trim trim_sign cal_decision modes
 FLOW_GDS := build/flow/results/sky130hd/aurim_cal/base/6_final.gds
 # Each drawn block has its script layout/BLOCK.py and its configuration signoff/BLOCK.toml.
-LAYOUT_BLOCKS := aurim_mirror aurim_load aurim_fold
+LAYOUT_BLOCKS := aurim_mirror aurim_load aurim_fold aurim_bias
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PICTURE := 1200 600
 PICTURE_aurim_mirror := 1600 400
 PICTURE_aurim_load := 800 440
 PICTURE_aurim_fold := 640 660
+PICTURE_aurim_bias := 900 440
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc load_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.

@@ -15,10 +15,14 @@ XN1B VBP VBN RS VSS sky130_fd_pr__nfet_01v8 L=6 W=48 nf=1 ad=13.92 as=13.92 pd=9
 XN1C VBP VBN RS VSS sky130_fd_pr__nfet_01v8 L=6 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XN1D VBP VBN RS VSS sky130_fd_pr__nfet_01v8 L=6 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XN2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ W/L 8 runs in weak inversion: every copy of VBN saturates at 0.1 V
+XDUMMY_N1_LEFT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one finger of N1 at each end of the row
+XDUMMY_N1_RIGHT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XR1 RS R1 VSS sky130_fd_pr__res_high_po w=1 l=3.2  $ 5.7 kohm in all drops n UT ln 4 at 10 uA at tt
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1 l=3.2
 XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1 l=3.2
 XR4 R3 VSS VSS sky130_fd_pr__res_high_po w=1 l=3.2
+XDUMMY_R_LEFT VSS VSS VSS sky130_fd_pr__res_high_po w=1 l=3.2  $ shorted dummy, gives the end segments the same neighbours
+XDUMMY_R_RIGHT VSS VSS VSS sky130_fd_pr__res_high_po w=1 l=3.2
 
 * start-up
 XS1 ST1 PD_BUF VDDA VDDA sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up for slow supply ramps, two in series hold it to 0.3 uA
@@ -131,8 +135,4 @@ XRDY2 RDY CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58
 * VCASN overshoots by 0.1 to 0.3 V and decays back once DONE rises.
 XG1 BOOST VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1 core copy charges the 2.5 pF cascode gate line in 0.15 us
 XG2 VCASN DONE BOOST VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on until the wake window ends
-
-* wire loads
-CWVCASP VCASP VSS 30f  $ estimated wire load
-CWTRACK TRACK VSS 20f  $ estimated wire load
 .ends

@@ -55,6 +55,7 @@ else
   let vcasp_settle_us = 6
 end
 echo "start_pd_us = $&start_pd_us"
+echo "start_us = $&start_pd_us"
 echo "final_pd_ua = $&final_pd_ua"
 echo "clamp_release_us = $&clamp_release_us"
 echo "vcasp_settle_us = $&vcasp_settle_us"
@@ -82,6 +83,7 @@ else
 end
 let final_ramp1us_ua = final*1e6
 echo "start_ramp1us_us = $&start_ramp1us_us"
+echo "start_us = $&start_ramp1us_us"
 echo "final_ramp1us_ua = $&final_ramp1us_ua"
 destroy all
 
@@ -106,6 +108,7 @@ else
 end
 let final_ramp100us_ua = final*1e6
 echo "start_ramp100us_us = $&start_ramp100us_us"
+echo "start_us = $&start_ramp100us_us"
 echo "final_ramp100us_ua = $&final_ramp100us_ua"
 destroy all
 .endc

@@ -1,0 +1,395 @@
+"""Bias layout"""
+
+import math
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from layout.kit import IMPLANTS, VIA1, VIA2, Canvas, cap_mim_m3_1, finger_pitch, mos_device, res_high_po, tap_strip  # noqa: E402
+
+GDS = pathlib.Path("build/gds/aurim_bias.gds")
+NETLIST = pathlib.Path("spice/aurim_bias.spice")
+
+# Every length below is in nm. Rows run from the bottom up, each row's devices left to right, with the
+# row's kind and widest finger. The beta multiplier's copies sit A A B A A between dummies, and its
+# resistors in one row between dummies, at the right end of the row of N2's copies.
+ROWS = (
+    ("nfet", 12000, ("XDUMMY_N1_LEFT", "XN1A", "XN1B", "XN2", "XN1C", "XN1D", "XDUMMY_N1_RIGHT")),
+    ("nfet", 12000, ("XB1", "XQ3", "XS3", "XA5", "XE1", "XV1", "XV2",
+                     "XDUMMY_R_LEFT", "XR1", "XR2", "XR3", "XR4", "XDUMMY_R_RIGHT")),
+    ("pfet", 8000, ("XK5", "XW1", "XG1", "XP1", "XP2", "XE2", "XA1", "XA7", "XF1", "XT1", "XT2")),
+    ("pfet", 4000, ("XS1", "XS2", "XK1", "XK2", "XI1P", "XI2P", "XS4", "XD1", "XD4", "XD5", "XQ1", "XQ2", "XK4",
+                    "XK6", "XK7", "XK11", "XE4", "XE3", "XW4", "XW6", "XW7", "XW8", "XW9", "XA2", "XA9", "XA10",
+                    "XA11", "XRDY2", "XG2")),
+    ("nfet", 4000, ("XI1N", "XI2N", "XS5", "XS6", "XD2", "XD3", "XK3", "XK8", "XK9", "XK10", "XK12", "XW2", "XW3",
+                    "XW5", "XW10", "XW11", "XW12", "XA3", "XA4", "XA6", "XA8", "XE5", "XRDY1")),
+)
+
+# Capacitors stacked at the right end over the rows, from the bottom up
+CAPACITORS = ("XC4", "XC1", "XC2", "XC3")
+CAPACITOR_SPACE = 2500
+CAPACITOR_BOTTOM = 2000
+TAB = 2200
+
+# Row geometry, upwards from the diffusions' bottom edge
+TAP = (-910, -500)
+IMPLANT_SPLIT = -250
+DEVICE_GAP = 300
+CHANNEL_GAP = 500
+TRACK_PITCH = 560
+TRACK_GAP = 600
+ROW_GAP = 400
+
+# Resistors: lower heads 0.5 um above the row, bodies at a fixed pitch, 2 um from the transistors
+RESISTOR_LIFT = 500
+RESISTOR_HEAD = 2080
+RESISTOR_PITCH = 2500
+RESISTOR_GAP = 2000
+LEG = (500, 900)
+
+# Trunks left of the rows, from the right: the rails first, then the rest by name
+TRUNK_PITCH = 1000
+TRUNK_HALF = 300
+COLUMN_GAP = 1500
+
+SPACING = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+PORTS = ("PD", "TRACK", "VCASN", "VCASP", "IBIAS", "PD_BUF", "PD_B", "CLAMP", "RDY", "SENSE", "VBP", "HOLD",
+         "VDDA", "VSS")
+
+
+class WiredCanvas(Canvas):
+    """A canvas that keeps the net of each metal box, so that the script can refuse its own shorts."""
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.net = None
+        self.metal = []
+
+    def on(self, net):
+        self.net = net
+        return self
+
+    def box(self, layer, x1, y1, x2, y2):
+        super().box(layer, x1, y1, x2, y2)
+        if layer in SPACING:
+            self.metal.append([layer, self.net, (x1, y1, x2, y2)])
+
+    def retag(self, box, net, layer="met1"):
+        """Give the box that a device drew on layer its terminal's net."""
+        for item in self.metal:
+            if item[0] == layer and item[2] == tuple(box):
+                item[1] = net
+
+    def check_shorts(self):
+        """Raise if boxes of two nets on one metal come closer than its spacing."""
+        for layer, space in SPACING.items():
+            boxes = sorted((box, net) for name, net, box in self.metal if name == layer)
+            for index, (box, net) in enumerate(boxes):
+                for other, other_net in boxes[index + 1:]:
+                    if other[0] >= box[2] + space:
+                        break
+                    if other_net != net and other[1] < box[3] + space and box[1] < other[3] + space:
+                        raise ValueError(f"{layer}: {net} at {box} and {other_net} at {other} are too close")
+
+
+def devices():
+    """Devices of the schematic as {name: (model, nets, width, length)}, sizes in nm."""
+    found = {}
+    body = NETLIST.read_text().split(".subckt", 1)[1]
+    for line in body.splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if not words or not words[0].startswith("X"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        size = dict(re.findall(r"\b(w|l)=([\d.]+)", line.lower()))
+        found[words[0]] = (model, words[1:words.index(model)], round(float(size["w"]) * 1000),
+                           round(float(size["l"]) * 1000))
+    return found
+
+
+def via_stack(canvas, net, x, y1, y2, from_met1):
+    """Drop a line's end at y1..y2 onto the met3 trunk centred at x."""
+    middle = (y1 + y2) // 2
+    canvas.on(net)
+    if from_met1:
+        canvas.cuts("via", x - 200, middle - 75, x + 200, middle + 75, VIA1)
+    canvas.box("met2", x - 285, middle - 160, x + 285, middle + 160)
+    canvas.cuts("via2", x - 100, middle - 100, x + 100, middle + 100, VIA2)
+
+
+# Transistors
+
+def finger_split(width, widest):
+    """Finger count and finger width, on the 5 nm grid, of a device."""
+    count = math.ceil(width / widest)
+    return count, round(width / count / 5) * 5
+
+
+def transistor(canvas, name, kind, entry, widest, x, y):
+    """Draw one device with its label; returns its terminals as (net, met1 box, is_gate) and its right edge."""
+    model, nets, width, length = entry
+    if kind not in model:
+        raise ValueError(f"{name} is a {model}, not a {kind}")
+    drain, gate, source = nets[:3]
+    count, finger = finger_split(width, widest)
+    columns, gate_box, right = mos_device(canvas.on(source), kind, x, y, count, finger, length)
+    canvas.label(name, (x + right) // 2, y + finger // 2, "text")
+    terminals = []
+    for source_box, drain_box in columns:
+        terminals += [(source, source_box, False), (drain, drain_box, False)]
+    terminals.append((gate, gate_box, True))
+    for net, box, _ in terminals:
+        canvas.retag(box, net)
+    return terminals, right
+
+
+# Resistors
+
+def resistor_group(canvas, names, table, rail, x, y, rail_top):
+    """Draw a row of res_high_po bodies with their labels, joined head to head in met1.
+
+    Each body is turned so that the net that it shares with its left neighbour sits on the same level.
+    Heads on the rail's net go down to it, or round a dummy at the group's end by a leg; the other
+    nets that leave the group are returned as (net, met1 box, False).
+    """
+    levels = {"lower": [], "upper": []}
+    previous = None
+    for index, name in enumerate(names):
+        model, nets, width, length = table[name]
+        if "res_high_po" not in model:
+            raise ValueError(f"{name} is a {model}, not a res_high_po")
+        low, high = nets[1], nets[0]
+        if previous is not None and high == previous and low != previous:
+            low, high = high, low
+        body_x = x + index * RESISTOR_PITCH
+        lower, upper = res_high_po(canvas.on(None), body_x, y + RESISTOR_LIFT + RESISTOR_HEAD, width, length,
+                                   RESISTOR_HEAD)
+        canvas.label(name, body_x + width // 2, y + RESISTOR_LIFT + RESISTOR_HEAD + length // 2, "text")
+        canvas.retag(lower, low)
+        canvas.retag(upper, high)
+        levels["lower"].append((low, lower))
+        levels["upper"].append((high, upper))
+        previous = low
+
+    # Join equal neighbours on each level
+    uses = {}
+    for _, nets, *_ in table.values():
+        for net in nets[:2] if len(nets) == 3 else nets[:3]:
+            uses[net] = uses.get(net, 0) + 1
+    leaving = []
+    last = len(names) - 1
+    for level, heads in levels.items():
+        start = 0
+        while start <= last:
+            end = start
+            while end < last and heads[end + 1][0] == heads[start][0]:
+                end += 1
+            net = heads[start][0]
+            first, final = heads[start][1], heads[end][1]
+            bar = (first[0], first[1], final[2], first[1] + 600) if level == "lower" else \
+                (first[0], final[3] - 600, final[2], final[3])
+            canvas.on(net).box("met1", *bar)
+            ends = end - start + 1
+            if net == rail and level == "lower":
+                for _, head in heads[start:end + 1]:
+                    canvas.box("met1", head[0], rail_top - 100, head[2], head[1] + 100)
+            elif net == rail and start == 0:
+                canvas.box("met1", x - LEG[1], bar[1], bar[2], bar[3])
+                canvas.box("met1", x - LEG[1], rail_top - 100, x - LEG[0], bar[3])
+            elif net == rail and end == last:
+                edge = x + last * RESISTOR_PITCH + table[names[last]][2]
+                canvas.box("met1", bar[0], bar[1], edge + LEG[1], bar[3])
+                canvas.box("met1", edge + LEG[0], rail_top - 100, edge + LEG[1], bar[3])
+            elif uses[net] > ends:
+                if level == "lower":
+                    raise ValueError(f"{net} leaves the resistors from a lower head")
+                leaving.append((net, first, False))
+            start = end + 1
+    right = x + last * RESISTOR_PITCH + table[names[last]][2] + LEG[1]
+    return leaving, right
+
+
+# Rows
+
+def channel_slots(spans):
+    """Give each net's span a track, the lowest whose other spans end a track gap before it begins."""
+    slots = []
+    landing = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(slots):
+            if end + TRACK_GAP <= low:
+                slots[index] = high
+                landing[net] = index
+                break
+        else:
+            slots.append(high)
+            landing[net] = len(slots) - 1
+    return landing, len(slots)
+
+
+def draw_row(canvas, kind, widest, names, table, y, trunk_nets, trunks):
+    """Draw one row with its tap rail and its channel; returns the row's top and its tracks and rail for the trunks."""
+    rail = "VDDA" if kind == "pfet" else "VSS"
+    rail_box = (0, y + TAP[0] + 120, 0, y + TAP[1] - 120)
+    terminals = []
+    x = 0
+    mos_right = 0
+    resistors = [name for name in names if "res_high_po" in table[name][0]]
+    for name in names:
+        if name in resistors:
+            continue
+        found, x = transistor(canvas, name, kind, table[name], widest, x, y)
+        terminals += found
+        mos_right = x
+        x += DEVICE_GAP
+    right = mos_right
+    if resistors:
+        leaving, right = resistor_group(canvas, resistors, table, rail, mos_right + RESISTOR_GAP + LEG[1], y,
+                                        y + TAP[1] - 120)
+        terminals += leaving
+
+    # Tap strip, implant and well
+    tap = tap_strip(canvas.on(rail), kind, 0, right, y + TAP[0], y + TAP[1])
+    canvas.box(IMPLANTS[kind][0], -125, y + IMPLANT_SPLIT, mos_right + 125, y + widest + 125)
+    if kind == "pfet":
+        canvas.box("nwell", -400, y + TAP[0] - 400, right + 400, y + widest + 400)
+
+    # Terminals on the rail straight down to it
+    channel = []
+    for net, box, is_gate in terminals:
+        if net == rail:
+            canvas.on(net).box("met1", box[0], tap[3] - 100, box[2], box[1] + 100)
+        else:
+            channel.append((net, box))
+
+    # Tracks above the row, those of trunk nets out to the trunks
+    spans = {}
+    for net, box in channel:
+        middle = (box[0] + box[2]) // 2
+        low, high = spans.get(net, (middle - 300, middle + 300))
+        spans[net] = (min(low, middle - 300), max(high, middle + 300))
+    for net in spans:
+        if net in trunk_nets:
+            spans[net] = (trunks[net] - 300, spans[net][1])
+    landing, count = channel_slots(spans)
+    base = y + widest + 480 + CHANNEL_GAP
+    centres = {net: base + index * TRACK_PITCH + TRACK_PITCH // 2 for net, index in landing.items()}
+    for net, box in channel:
+        middle = (box[0] + box[2]) // 2
+        canvas.on(net).box("met1", box[0], box[1], box[2], centres[net] + 160)
+        canvas.cuts("via", middle - 75, centres[net] - 75, middle + 75, centres[net] + 75, VIA1)
+    tracks = []
+    for net, (low, high) in spans.items():
+        canvas.on(net).box("met2", low, centres[net] - 150, high, centres[net] + 150)
+        if net in trunk_nets:
+            tracks.append((net, centres[net]))
+    return base + count * TRACK_PITCH, tracks, (rail, tap), right
+
+
+def row_nets(kind, names, table):
+    rail = "VDDA" if kind == "pfet" else "VSS"
+    nets = {rail}
+    for name in names:
+        model, terminals, *_ = table[name]
+        nets |= set(terminals[:2] if "res_high_po" in model else terminals[:3])
+    return nets
+
+
+def trunk_order(table):
+    """Nets that need a trunk: the ports and every net that two rows or a capacitor share."""
+    seen = {}
+    for kind, _, names in ROWS:
+        for net in row_nets(kind, names, table):
+            seen[net] = seen.get(net, 0) + 1
+    for name in CAPACITORS:
+        for net in table[name][1][:2]:
+            seen[net] = seen.get(net, 0) + 2
+    shared = {net for net, count in seen.items() if count > 1} | set(PORTS)
+    rails = ["VSS", "VDDA"]
+    return rails + sorted(shared - set(rails))
+
+
+# Capacitors
+
+def capacitors(canvas, table, x_right, trunks, reach):
+    """Stack the MIM capacitors at the right end over the rows, each plate strapped in met4 to its trunk.
+
+    The bottom plate reaches met4 through a met3 tab beside the capacitor, so that no other met3 comes near it.
+    """
+    y = CAPACITOR_BOTTOM
+    for name in CAPACITORS:
+        model, nets, width, length = table[name]
+        top_net, bottom_net = nets[:2]
+        x = x_right - width - 500
+        top, bottom = cap_mim_m3_1(canvas.on(bottom_net), x, y, width, length)
+        canvas.retag(top, top_net, "met4")
+        canvas.label(name, x + width // 2, y + length // 2, "text")
+
+        # Bottom plate tab and its strap
+        tab_y = (y + 500, y + 1500)
+        canvas.box("met3", bottom[0] - TAB, tab_y[0], bottom[0] + 100, tab_y[1])
+        canvas.cuts("via3", bottom[0] - TAB + 200, tab_y[0] + 200, bottom[0] - TAB + 600, tab_y[1] - 200, (200, 200))
+        strap(canvas, bottom_net, trunks[bottom_net], bottom[0] - TAB + 700, tab_y)
+        reach[bottom_net].append(sum(tab_y) // 2)
+
+        # Top plate strap
+        top_y = (y + length // 2 - 300, y + length // 2 + 300)
+        strap(canvas, top_net, trunks[top_net], top[0] + 1000, top_y)
+        reach[top_net].append(sum(top_y) // 2)
+        y += length + 1000 + CAPACITOR_SPACE
+    print(f"drew {len(CAPACITORS)} MIM capacitors at the right end, up to {y / 1000:g} um")
+    return y
+
+
+def strap(canvas, net, trunk, end, span):
+    """A met4 strap from end left to the trunk, with its via3 onto the trunk."""
+    canvas.on(net).box("met4", trunk - TRUNK_HALF, span[0], end, span[1])
+    middle = sum(span) // 2
+    canvas.cuts("via3", trunk - 250, middle - 200, trunk + 250, middle + 200, (200, 200))
+
+
+def draw():
+    canvas = WiredCanvas("aurim_bias")
+    table = devices()
+    placed = {name for _, _, names in ROWS for name in names} | set(CAPACITORS)
+    if placed != set(table):
+        raise ValueError(f"devices that no row places: {sorted(set(table) - placed)}, "
+                         f"names that the netlist lacks: {sorted(placed - set(table))}")
+    trunk_nets = trunk_order(table)
+    trunks = {net: -COLUMN_GAP - index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+    reach = {net: [] for net in trunk_nets}
+
+    # Rows from the bottom up
+    y = -TAP[0]
+    widest_right = 0
+    for kind, widest, names in ROWS:
+        top, tracks, (rail, tap), right = draw_row(canvas, kind, widest, names, table, y, trunk_nets, trunks)
+        widest_right = max(widest_right, right)
+        for net, centre in tracks:
+            via_stack(canvas, net, trunks[net], centre - 150, centre + 150, False)
+            reach[net].append(centre)
+        canvas.on(rail).box("met1", trunks[rail] - 300, tap[1] - 100, tap[0], tap[3] + 100)
+        via_stack(canvas, rail, trunks[rail], tap[1], tap[3], True)
+        reach[rail].append((tap[1] + tap[3]) // 2)
+        y = top + ROW_GAP - TAP[0]
+    print(f"drew {len(placed) - len(CAPACITORS)} devices in {len(ROWS)} rows")
+
+    # Capacitors, then the trunks, ports on the top edge
+    top = max(y + TAP[0], capacitors(canvas, table, widest_right, trunks, reach))
+    for net, x in trunks.items():
+        if not reach[net] and net not in PORTS:
+            raise ValueError(f"trunk {net} joins nothing")
+        low = min(reach[net], default=top) - 400
+        high = top if net in PORTS else max(reach[net]) + 400
+        canvas.on(net).box("met3", x - TRUNK_HALF, low, x + TRUNK_HALF, high)
+        if net in PORTS:
+            canvas.label(net, x, top - 300, "met3_label")
+    print(f"drew {len(trunks)} trunks")
+    return canvas
+
+
+if __name__ == "__main__":
+    canvas = draw()
+    canvas.check_shorts()
+    canvas.write(GDS)
