@@ -26,10 +26,10 @@ ROWS = (
                     "XW5", "XW10", "XW11", "XW12", "XA3", "XA4", "XA6", "XA8", "XE5", "XRDY1")),
 )
 
-# Capacitors stacked at the right end over the rows, from the bottom up
+# Capacitors at the right end over the rows, as (column from the right, bottom edge)
 CAPACITORS = ("XC4", "XC1", "XC2", "XC3")
-CAPACITOR_SPACE = 2500
-CAPACITOR_BOTTOM = 2000
+CAPACITOR_PLACES = {"XC4": (0, 2000), "XC1": (0, 30000), "XC2": (1, 8000), "XC3": (1, 16500)}
+CAPACITOR_GAP = 3500
 TAB = 2200
 
 # Row geometry, upwards from the diffusions' bottom edge
@@ -48,10 +48,11 @@ RESISTOR_PITCH = 2500
 RESISTOR_GAP = 2000
 LEG = (500, 900)
 
-# Trunks left of the rows, from the right: the rails first, then the rest by name
-TRUNK_PITCH = 1000
+# Rail trunks left of the rows, and the risers of the other nets over the rows, clear of the capacitors
+TRUNKS = {"VSS": -1500, "VDDA": -2500}
 TRUNK_HALF = 300
-COLUMN_GAP = 1500
+RISER_PITCH = 1000
+RISER_CLEARANCE = 1500
 
 SPACING = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 PORTS = ("PD", "TRACK", "VCASN", "VCASP", "IBIAS", "PD_BUF", "PD_B", "CLAMP", "RDY", "SENSE", "VBP", "HOLD",
@@ -212,26 +213,9 @@ def resistor_group(canvas, names, table, rail, x, y, rail_top):
 
 # Rows
 
-def channel_slots(spans):
-    """Give each net's span a track, the lowest whose other spans end a track gap before it begins."""
-    slots = []
-    landing = {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(slots):
-            if end + TRACK_GAP <= low:
-                slots[index] = high
-                landing[net] = index
-                break
-        else:
-            slots.append(high)
-            landing[net] = len(slots) - 1
-    return landing, len(slots)
-
-
-def draw_row(canvas, kind, widest, names, table, y, trunk_nets, trunks):
-    """Draw one row with its tap rail and its channel; returns the row's top and its tracks and rail for the trunks."""
+def place_row(canvas, kind, widest, names, table, y):
+    """Draw one row's devices, tap strip, implant and well from y; returns its terminals and its rail."""
     rail = "VDDA" if kind == "pfet" else "VSS"
-    rail_box = (0, y + TAP[0] + 120, 0, y + TAP[1] - 120)
     terminals = []
     x = 0
     mos_right = 0
@@ -257,71 +241,118 @@ def draw_row(canvas, kind, widest, names, table, y, trunk_nets, trunks):
 
     # Terminals on the rail straight down to it
     channel = []
-    for net, box, is_gate in terminals:
+    for net, box, _ in terminals:
         if net == rail:
             canvas.on(net).box("met1", box[0], tap[3] - 100, box[2], box[1] + 100)
         else:
             channel.append((net, box))
+    return channel, (rail, tap), right
 
-    # Tracks above the row, those of trunk nets out to the trunks
+
+def channel_slots(spans):
+    """Give each net's span a track, the lowest whose other spans end a track gap before it begins."""
+    slots = []
+    landing = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(slots):
+            if end + TRACK_GAP <= low:
+                slots[index] = high
+                landing[net] = index
+                break
+        else:
+            slots.append(high)
+            landing[net] = len(slots) - 1
+    return landing, len(slots)
+
+
+def draw_channel(canvas, channel, y, widest, risers):
+    """Draw the tracks above a row and the stubs up to them; returns the channel's top and the risers' landings."""
     spans = {}
     for net, box in channel:
         middle = (box[0] + box[2]) // 2
         low, high = spans.get(net, (middle - 300, middle + 300))
         spans[net] = (min(low, middle - 300), max(high, middle + 300))
-    for net in spans:
-        if net in trunk_nets:
-            spans[net] = (trunks[net] - 300, spans[net][1])
+    for net, (low, high) in spans.items():
+        if net in risers:
+            spans[net] = (min(low, risers[net] - 300), max(high, risers[net] + 300))
     landing, count = channel_slots(spans)
     base = y + widest + 480 + CHANNEL_GAP
     centres = {net: base + index * TRACK_PITCH + TRACK_PITCH // 2 for net, index in landing.items()}
+
+    # Stubs, tracks and the drops onto the risers
     for net, box in channel:
         middle = (box[0] + box[2]) // 2
         canvas.on(net).box("met1", box[0], box[1], box[2], centres[net] + 160)
         canvas.cuts("via", middle - 75, centres[net] - 75, middle + 75, centres[net] + 75, VIA1)
-    tracks = []
+    landings = []
     for net, (low, high) in spans.items():
         canvas.on(net).box("met2", low, centres[net] - 150, high, centres[net] + 150)
-        if net in trunk_nets:
-            tracks.append((net, centres[net]))
-    return base + count * TRACK_PITCH, tracks, (rail, tap), right
+        if net in risers:
+            via_stack(canvas, net, risers[net], centres[net] - 150, centres[net] + 150, False)
+            landings.append((net, centres[net]))
+    return base + count * TRACK_PITCH, landings
 
 
-def row_nets(kind, names, table):
-    rail = "VDDA" if kind == "pfet" else "VSS"
-    nets = {rail}
-    for name in names:
-        model, terminals, *_ = table[name]
-        nets |= set(terminals[:2] if "res_high_po" in model else terminals[:3])
-    return nets
+# Risers
 
-
-def trunk_order(table):
-    """Nets that need a trunk: the ports and every net that two rows or a capacitor share."""
-    seen = {}
-    for kind, _, names in ROWS:
-        for net in row_nets(kind, names, table):
-            seen[net] = seen.get(net, 0) + 1
+def riser_nets(row_channels, table):
+    """Nets that leave their row, as {net: (first row, last row)}: the ports run to the top, the capacitors' over every row."""
+    rows = {}
+    for index, channel in enumerate(row_channels):
+        for net, _ in channel:
+            low, high = rows.get(net, (index, index))
+            rows[net] = (min(low, index), max(high, index))
+    top = len(ROWS)
+    found = {}
+    for net, (low, high) in rows.items():
+        if net in PORTS:
+            found[net] = (low, top)
+        elif high > low:
+            found[net] = (low, high)
     for name in CAPACITORS:
-        for net in table[name][1][:2]:
-            seen[net] = seen.get(net, 0) + 2
-    shared = {net for net, count in seen.items() if count > 1} | set(PORTS)
-    rails = ["VSS", "VDDA"]
-    return rails + sorted(shared - set(rails))
+        net = table[name][1][0]
+        found[net] = (0, top)
+    return found
+
+
+def plan_risers(row_channels, table, limit):
+    """Give each net that leaves its row a met3 riser on the column nearest its terminals' median that is free over its rows."""
+    wanted = riser_nets(row_channels, table)
+    places = {}
+    for channel in row_channels:
+        for net, box in channel:
+            places.setdefault(net, []).append((box[0] + box[2]) // 2)
+    columns = {}
+    risers = {}
+    for net, (low, high) in sorted(wanted.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
+        xs = sorted(places[net])
+        ideal = round(xs[len(xs) // 2] / RISER_PITCH)
+        last = limit // RISER_PITCH
+        for column in sorted(range(0, last + 1), key=lambda column: (abs(column - ideal), column)):
+            taken = columns.setdefault(column, [])
+            if all(high < other_low or other_high < low for other_low, other_high in taken):
+                taken.append((low, high))
+                risers[net] = column * RISER_PITCH
+                break
+        else:
+            raise ValueError(f"no free column for the riser of {net}")
+    return risers
 
 
 # Capacitors
 
-def capacitors(canvas, table, x_right, trunks, reach):
-    """Stack the MIM capacitors at the right end over the rows, each plate strapped in met4 to its trunk.
+def capacitors(canvas, table, right, risers, reach):
+    """Draw the MIM capacitors in two columns at the right end over the rows, each plate strapped in met4.
 
-    The bottom plate reaches met4 through a met3 tab beside the capacitor, so that no other met3 comes near it.
+    The top plate's strap runs to its net's riser, the bottom plate's to its rail's trunk through a met3 tab
+    beside the capacitor, so that no other met3 comes near it. A capacitor in the left column lies clear of
+    the straps of the right column's capacitors.
     """
-    y = CAPACITOR_BOTTOM
+    top_edge = 0
     for name in CAPACITORS:
         model, nets, width, length = table[name]
         top_net, bottom_net = nets[:2]
-        x = x_right - width - 500
+        x, y = capacitor_corner(name, table, right)
         top, bottom = cap_mim_m3_1(canvas.on(bottom_net), x, y, width, length)
         canvas.retag(top, top_net, "met4")
         canvas.label(name, x + width // 2, y + length // 2, "text")
@@ -330,23 +361,31 @@ def capacitors(canvas, table, x_right, trunks, reach):
         tab_y = (y + 500, y + 1500)
         canvas.box("met3", bottom[0] - TAB, tab_y[0], bottom[0] + 100, tab_y[1])
         canvas.cuts("via3", bottom[0] - TAB + 200, tab_y[0] + 200, bottom[0] - TAB + 600, tab_y[1] - 200, (200, 200))
-        strap(canvas, bottom_net, trunks[bottom_net], bottom[0] - TAB + 700, tab_y)
+        strap(canvas, bottom_net, TRUNKS[bottom_net], bottom[0] - TAB + 700, tab_y)
         reach[bottom_net].append(sum(tab_y) // 2)
 
         # Top plate strap
-        top_y = (y + length // 2 - 300, y + length // 2 + 300)
-        strap(canvas, top_net, trunks[top_net], top[0] + 1000, top_y)
+        top_y = (y + 2000, y + 2600)
+        strap(canvas, top_net, risers[top_net], top[0] + 1000, top_y)
         reach[top_net].append(sum(top_y) // 2)
-        y += length + 1000 + CAPACITOR_SPACE
-    print(f"drew {len(CAPACITORS)} MIM capacitors at the right end, up to {y / 1000:g} um")
-    return y
+        top_edge = max(top_edge, bottom[3])
+    print(f"drew {len(CAPACITORS)} MIM capacitors at the right end")
+    return top_edge
 
 
-def strap(canvas, net, trunk, end, span):
-    """A met4 strap from end left to the trunk, with its via3 onto the trunk."""
-    canvas.on(net).box("met4", trunk - TRUNK_HALF, span[0], end, span[1])
+def capacitor_corner(name, table, right):
+    """Lower left corner of a capacitor's capm."""
+    column, y = CAPACITOR_PLACES[name]
+    widest = max(table[other][2] for other, (other_column, _) in CAPACITOR_PLACES.items() if other_column == 0)
+    edge = right - 500 if column == 0 else right - 500 - widest - CAPACITOR_GAP
+    return edge - table[name][2], y
+
+
+def strap(canvas, net, x, end, span):
+    """A met4 strap from end left to the met3 line centred at x, with its via3 onto it."""
+    canvas.on(net).box("met4", x - TRUNK_HALF, span[0], end, span[1])
     middle = sum(span) // 2
-    canvas.cuts("via3", trunk - 250, middle - 200, trunk + 250, middle + 200, (200, 200))
+    canvas.cuts("via3", x - 250, middle - 200, x + 250, middle + 200, (200, 200))
 
 
 def draw():
@@ -356,36 +395,38 @@ def draw():
     if placed != set(table):
         raise ValueError(f"devices that no row places: {sorted(set(table) - placed)}, "
                          f"names that the netlist lacks: {sorted(placed - set(table))}")
-    trunk_nets = trunk_order(table)
-    trunks = {net: -COLUMN_GAP - index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
-    reach = {net: [] for net in trunk_nets}
+
+    # Place every row once on a scratch canvas, to find its terminals and the risers' columns
+    scratch = WiredCanvas("scratch")
+    placements = [place_row(scratch, kind, widest, names, table, 0) for kind, widest, names in ROWS]
+    right = max(row_right for _, _, row_right in placements)
+    capacitor_left = min(capacitor_corner(name, table, right)[0] for name in CAPACITORS) - 500 - TAB
+    risers = plan_risers([channel for channel, _, _ in placements], table, capacitor_left - RISER_CLEARANCE)
+    reach = {net: [] for net in list(risers) + list(TRUNKS)}
 
     # Rows from the bottom up
     y = -TAP[0]
-    widest_right = 0
     for kind, widest, names in ROWS:
-        top, tracks, (rail, tap), right = draw_row(canvas, kind, widest, names, table, y, trunk_nets, trunks)
-        widest_right = max(widest_right, right)
-        for net, centre in tracks:
-            via_stack(canvas, net, trunks[net], centre - 150, centre + 150, False)
+        channel, (rail, tap), _ = place_row(canvas, kind, widest, names, table, y)
+        top, landings = draw_channel(canvas, channel, y, widest, risers)
+        for net, centre in landings:
             reach[net].append(centre)
-        canvas.on(rail).box("met1", trunks[rail] - 300, tap[1] - 100, tap[0], tap[3] + 100)
-        via_stack(canvas, rail, trunks[rail], tap[1], tap[3], True)
+        canvas.on(rail).box("met1", TRUNKS[rail] - 300, tap[1] - 100, tap[0], tap[3] + 100)
+        via_stack(canvas, rail, TRUNKS[rail], tap[1], tap[3], True)
         reach[rail].append((tap[1] + tap[3]) // 2)
         y = top + ROW_GAP - TAP[0]
     print(f"drew {len(placed) - len(CAPACITORS)} devices in {len(ROWS)} rows")
 
-    # Capacitors, then the trunks, ports on the top edge
-    top = max(y + TAP[0], capacitors(canvas, table, widest_right, trunks, reach))
-    for net, x in trunks.items():
-        if not reach[net] and net not in PORTS:
-            raise ValueError(f"trunk {net} joins nothing")
-        low = min(reach[net], default=top) - 400
+    # Capacitors, then the risers and trunks, with the ports on the top edge
+    top = max(y + TAP[0], capacitors(canvas, table, right, risers, reach))
+    lines = dict(TRUNKS, **risers)
+    for net, x in lines.items():
+        low = min(reach[net]) - 400
         high = top if net in PORTS else max(reach[net]) + 400
         canvas.on(net).box("met3", x - TRUNK_HALF, low, x + TRUNK_HALF, high)
         if net in PORTS:
             canvas.label(net, x, top - 300, "met3_label")
-    print(f"drew {len(trunks)} trunks")
+    print(f"drew {len(risers)} risers and {len(TRUNKS)} trunks")
     return canvas
 
 
