@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from layout.kit import IMPLANTS, VIA1, VIA2, Canvas, cap_mim_m3_1, finger_pitch, mos_device, res_high_po, tap_strip  # noqa: E402
+from layout.kit import IMPLANTS, VIA1, VIA2, Canvas, cap_mim_m3_1, mos_device, res_high_po, tap_strip  # noqa: E402
 
 GDS = pathlib.Path("build/gds/aurim_bias.gds")
 NETLIST = pathlib.Path("spice/aurim_bias.spice")
@@ -118,6 +118,10 @@ def via_stack(canvas, net, x, y1, y2, from_met1):
     canvas.box("met2", x - 285, middle - 160, x + 285, middle + 160)
     canvas.cuts("via2", x - 100, middle - 100, x + 100, middle + 100, VIA2)
 
+def terminal_nets(model, nets):
+    """A device's nets without its body: a transistor's drain, gate and source, a resistor's ends, a capacitor's plates."""
+    return nets[:2] if "res_high_po" in model else nets[:3]
+
 
 # Transistors
 
@@ -161,7 +165,7 @@ def resistor_group(canvas, names, table, rail, x, y, rail_top):
         if "res_high_po" not in model:
             raise ValueError(f"{name} is a {model}, not a res_high_po")
         low, high = nets[1], nets[0]
-        if previous is not None and high == previous and low != previous:
+        if previous and (high == previous[0] or low == previous[1]):
             low, high = high, low
         body_x = x + index * RESISTOR_PITCH
         lower, upper = res_high_po(canvas.on(None), body_x, y + RESISTOR_LIFT + RESISTOR_HEAD, width, length,
@@ -171,12 +175,12 @@ def resistor_group(canvas, names, table, rail, x, y, rail_top):
         canvas.retag(upper, high)
         levels["lower"].append((low, lower))
         levels["upper"].append((high, upper))
-        previous = low
+        previous = (low, high)
 
     # Join equal neighbours on each level
     uses = {}
-    for _, nets, *_ in table.values():
-        for net in nets[:2] if len(nets) == 3 else nets[:3]:
+    for model, nets, *_ in table.values():
+        for net in terminal_nets(model, nets):
             uses[net] = uses.get(net, 0) + 1
     leaving = []
     last = len(names) - 1
