@@ -18,7 +18,7 @@ PICTURE := 1200 600
 PICTURE_aurim_mirror := 1600 400
 PICTURE_aurim_load := 800 440
 PICTURE_aurim_fold := 640 660
-PICTURE_aurim_bias := 820 390
+PICTURE_aurim_bias := 800 420
 BLOCK_BENCHES := bias_dc bias_startup fold_dc mirror_dc load_dc buffer_dc buffer_stability buffer_psrr buffer_tran buffer_noise
 
 # Put the venv first on PATH, because signoff starts the post scripts and commands as python3.

@@ -19,16 +19,16 @@ ROWS = (
     ("nfet", 12000, ("XB1", "XQ3", "XS3", "XA5", "XE1", "XV1", "XV2",
                      "XDUMMY_R_LEFT", "XR1", "XR2", "XR3", "XR4", "XDUMMY_R_RIGHT")),
     ("pfet", 8000, ("XK5", "XW1", "XG1", "XP1", "XP2", "XE2", "XA1", "XA7", "XF1", "XT1", "XT2")),
-    ("pfet", 4000, ("XS1", "XS2", "XK1", "XK2", "XI1P", "XI2P", "XS4", "XD1", "XD4", "XD5", "XQ1", "XQ2", "XK4",
-                    "XK6", "XK7", "XK11", "XE4", "XE3", "XW4", "XW6", "XW7", "XW8", "XW9", "XA2", "XA9", "XA10",
-                    "XA11", "XRDY2", "XG2")),
+    ("pfet", 4000, ("XS1", "XS2", "XK1", "XK2", "XG2", "XI1P", "XI2P", "XS4", "XD1", "XD4", "XD5", "XQ1", "XQ2",
+                    "XK4", "XK6", "XK7", "XK11", "XE4", "XE3", "XW4", "XW6", "XW7", "XW8", "XW9", "XA2", "XA9",
+                    "XA10", "XA11", "XRDY2")),
     ("nfet", 4000, ("XI1N", "XI2N", "XS5", "XS6", "XD2", "XD3", "XK3", "XK8", "XK9", "XK10", "XK12", "XW2", "XW3",
                     "XW5", "XW10", "XW11", "XW12", "XA3", "XA4", "XA6", "XA8", "XE5", "XRDY1")),
 )
 
 # Capacitors at the right end over the rows, as (column from the right, bottom edge)
 CAPACITORS = ("XC4", "XC1", "XC2", "XC3")
-CAPACITOR_PLACES = {"XC4": (0, 2000), "XC1": (0, 30000), "XC2": (1, 8000), "XC3": (1, 16500)}
+CAPACITOR_PLACES = {"XC4": (0, 2000), "XC1": (0, 30000), "XC2": (1, 34000), "XC3": (1, 42500)}
 CAPACITOR_GAP = 3500
 TAB = 2200
 
@@ -53,6 +53,10 @@ TRUNKS = {"VSS": -1500, "VDDA": -2500}
 TRUNK_HALF = 300
 RISER_PITCH = 1000
 RISER_CLEARANCE = 1500
+
+# Bias lines whose ripple the array and the fold copy into LOAD, each on the top of its channels between two
+# tracks of the rail that it must follow, and with no riser beside its own
+QUIET = {"VCASN": "VSS", "VCASP": "VDDA"}
 
 SPACING = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 PORTS = ("PD", "TRACK", "VCASN", "VCASP", "IBIAS", "PD_BUF", "PD_B", "CLAMP", "RDY", "SENSE", "VBP", "HOLD",
@@ -279,7 +283,13 @@ def draw_channel(canvas, channel, y, widest, risers):
     for net, (low, high) in spans.items():
         if net in risers:
             spans[net] = (min(low, risers[net] - 300), max(high, risers[net] + 300))
-    landing, count = channel_slots(spans)
+    quiet = [net for net in QUIET if net in spans]
+    landing, count = channel_slots({net: span for net, span in spans.items() if net not in quiet})
+    shields = []
+    for net in quiet:
+        shields += [(QUIET[net], count, spans[net][1]), (QUIET[net], count + 2, spans[net][1])]
+        landing[net] = count + 1
+        count += 3
     base = y + widest + 480 + CHANNEL_GAP
     centres = {net: base + index * TRACK_PITCH + TRACK_PITCH // 2 for net, index in landing.items()}
 
@@ -294,6 +304,13 @@ def draw_channel(canvas, channel, y, widest, risers):
         if net in risers:
             via_stack(canvas, net, risers[net], centres[net] - 150, centres[net] + 150, False)
             landings.append((net, centres[net]))
+
+    # Shields out to their rails' trunks
+    for rail, index, high in shields:
+        centre = base + index * TRACK_PITCH + TRACK_PITCH // 2
+        canvas.on(rail).box("met2", TRUNKS[rail] - 300, centre - 150, high + 300, centre + 150)
+        via_stack(canvas, rail, TRUNKS[rail], centre - 150, centre + 150, False)
+        landings.append((rail, centre))
     return base + count * TRACK_PITCH, landings
 
 
@@ -328,14 +345,17 @@ def plan_risers(row_channels, table, limit):
             places.setdefault(net, []).append((box[0] + box[2]) // 2)
     columns = {}
     risers = {}
-    for net, (low, high) in sorted(wanted.items(), key=lambda item: (item[1][0] - item[1][1], item[0])):
+    last = limit // RISER_PITCH
+    order = sorted(wanted.items(), key=lambda item: (item[0] not in QUIET, item[1][0] - item[1][1], item[0]))
+    for net, (low, high) in order:
         xs = sorted(places[net])
         ideal = round(xs[len(xs) // 2] / RISER_PITCH)
-        last = limit // RISER_PITCH
-        for column in sorted(range(0, last + 1), key=lambda column: (abs(column - ideal), column)):
-            taken = columns.setdefault(column, [])
-            if all(high < other_low or other_high < low for other_low, other_high in taken):
-                taken.append((low, high))
+        near = (-1, 0, 1) if net in QUIET else (0,)
+        for column in sorted(range(1, last), key=lambda column: (abs(column - ideal), column)):
+            if all(high < other_low or other_high < low
+                   for step in near for other_low, other_high in columns.get(column + step, [])):
+                for step in near:
+                    columns.setdefault(column + step, []).append((low, high))
                 risers[net] = column * RISER_PITCH
                 break
         else:
