@@ -133,6 +133,12 @@ The extracted fold gives X's wiring 4.3 fF to VSS, 0.6 fF to HOLD and 208 fF to 
 
 The load is 16.05 by 8.68 um. Its four res_high_po segments of 1 by 2.14 um and two shorted dummies lie in one row at a pitch of 2.5 um, all in the same orientation, with the dummies at the ends. The segments are joined in series on met1 tracks above and below the row, and a p-tap strip under the row carries VSS. LVS takes each segment's length from the resistor marker and does not compare the body terminal. signoff/aurim_load.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (6 devices and 2 ports), and the extracted load's value against a schematic copy of the same segments in the same deck (load_dc), which read the same to every printed digit at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 (4.299, 4.728 and 3.857 kohm).
 
+## Bias
+
+![Bias](doc/aurim_bias_layout.png)
+
+The bias is 157.5 by 81.9 um. Its devices lie in five rows, each with a met2 channel above it. The beta multiplier's four N1 copies and N2 share one row in the order A A B A A with a dummy finger of N1 at each end, the N2 copies and R1 to R4 between two shorted dummy resistors fill the next, and the PMOS diodes sit beside their copies in the third. The start-up, the replicas and the release and wake logic fill the last two. VCASN and VCASP run on top of their channels between tracks of the rail that each follows, and the four MIM capacitors lie over the right end of the rows. Each device carries its instance name as a label. The layout script takes each device's nets from spice/aurim_bias.spice, so a change of a connection there changes both views. signoff/aurim_bias.toml passes DRC in the kit's KLayout deck and Magic's full rules, LVS (87 devices and 14 ports), and the start-up time of the extracted bias alone (bias_startup block bench, worst of a PD step and two supply ramps).
+
 ## Calibration logic's layout
 
 ![aurim_cal after routing](doc/aurim_cal_layout.png)
