@@ -18,6 +18,9 @@ VCASP too high at ss_1v62_m40
 Bias current spread
    The constant-gm core gives 7.1, 10.3 and 15.0 uA at ss_1v62_m40, tt_1v80_27 and ff_1v98_105, not the 0.5 to 1.9 times of a strong-inversion core, because its devices run in weak inversion. The buffer was checked at these currents in the whole-macro benches.
 
+Cascode gate lines in the drawn bias
+   With the bias first drawn, its extracted VCASN and VCASP wiring each cost about 0.6 dB of the worst rejection from 1 to 100 MHz at tt_1v80_27 (psrr, bias extracted, against the schematic bias with the same wiring taken out one net at a time), because the lines ran beside nets that carry VDDA's ripple. Each now runs on top of its channels between tracks of the rail that it follows, which gained 0.7 dB at tt_1v80_27 and cost 8.4 um of height. The worst rejection reads 34.9, 34.5 and 34.1 dB at tt_1v80_27, ss_1v62_m40 and ff_1v98_105 with the mirror, fold, load and bias extracted (psrr, run outside CI on the bias's drawing).
+
 Fold
 ----
 
@@ -57,6 +60,9 @@ Phase margin moved by the 2 mV check
 Buffer offset
    The buffer's offset sigma was 2.89 mV over 30 samples at tt_1v80_27 (offset, schematic). Referring each device's threshold sigma to the input by its gm over the pair's gm, the PMOS top sources of the folded cascode gave 2.15 mV (W 5, L 0.5 um, so 3.7 mV of threshold sigma), the input pair 1.51 mV and the NMOS bottoms 0.78 mV. The kit's mismatch model has no beta term, so the threshold is all there is. The top sources are now W 67, L 2.5 um (0.34 mV), and the offset reads 1.69 mV on the schematic and 1.71 mV with the mirror extracted (offset), against a target of 0.7 mV. Three attempts were recorded. Four times the area on the pair, the top sources and the bottoms gave 0.61 mV, but the front end's phase margin fell to 10.8 degrees at ff_1v98_105, because the pair's capacitance lowers the folding-node pole into the mirror pole. Twice the pair's area with longer bottoms gave 1.20 mV, with 48 to 51 degrees of margin but a 2.2 degree move under the 2 mV check and a slower wake. The top sources alone gave the 1.69 mV that was kept. The Miller network cannot buy the margin back (2 pF costs 1.9 dB of rejection at ss_1v62_m40). Below about 1.5 mV the pair itself must grow about five times, so the target needs the trim that is planned for the load, or chopping, and it stays a stretch row.
 
+
+First drawing of the buffer
+   A first drawing of the buffer in device rows passed its own DRC and LVS, but with it extracted the worst rejection from 1 to 100 MHz fell to 26.8, 22.0 and 25.6 dB and the phase margin at ff_1v98_105 to 53.2 degrees, against 30 dB and the 55 degrees that the drawn buffer must keep (psrr and stability, mirror, fold and load extracted, bias schematic). The schematic with its devices split into the drawn fingers and no wiring already gave 29.5 dB at ss_1v62_m40, so part of the loss comes with the fingers' model bins, and most of the rest with coupling from nets that carry VDDA's ripple (IBIAS, VCASP, PD_B, the CAL and code inverters' outputs, the trim groups) to quiet nodes. Keeping those apart took ss_1v62_m40 from 18.5 to 22.0 dB. The phase margin lost 3.9 degrees to the folding nodes' wiring, 2.3 to stage1 and 2.3 to the tail. That drawing was not taken into the design, and the buffer stays schematic until both figures are met.
 
 Wake at every input
 -------------------

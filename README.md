@@ -14,7 +14,7 @@ AURIM is a current-sense front-end hard macro on SKY130 for the power-gating con
             +--> RDY                                (4.3 kohm)  CAL OT[6:0]
 ```
 
-The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The fold's mains are typed into spice/aurim_fold.spice from the finger table in aurim/fold_fingers.py by spice/aurim_fold.py, and the same table draws the fold with layout/aurim_fold.py. The sign-off simulates the array, the fold and the load from their extraction and the buffer and the bias from their schematics, with an estimated 2 fF at node X for the route from the array's OUT pin to the fold's X pin.
+The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and MIM capacitor, one block a file under spice/. The mirror netlist is generated from its slot pattern by spice/aurim_mirror.py, and the same pattern draws the mirror array with layout/aurim_mirror.py. The fold's mains are typed into spice/aurim_fold.spice from the finger table in aurim/fold_fingers.py by spice/aurim_fold.py, and the same table draws the fold with layout/aurim_fold.py. The sign-off simulates the array, the fold, the load and the bias from their extraction and the buffer from its schematic, with an estimated 2 fF at node X for the route from the array's OUT pin to the fold's X pin.
 
 ## Ports
 
@@ -55,32 +55,32 @@ PD rising or RDY falling during a search aborts it: CAL falls, OT returns to the
 
 ## Results
 
-The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-26, with the mirror array, the fold and the load extracted and the buffer and the bias as their schematics. Every row is judged with CAL low and OT at code 0, except the rows of the calibrated mode. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27, and ratio_mismatch_corners runs the same seeds at ss_1v62_m40 and ff_1v98_105. A row marked as own is the project's, beyond the specification. The search with its logic runs its 5 samples at each of the three corners. The same rows at the four crossing corners are in doc/corners.rst, from a make corners run before the fold and the load were drawn, so that report predates this design.
+The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clean clone on 2026-12-26, with the mirror array, the fold, the load and the bias extracted and the buffer as its schematic. Every row is judged with CAL low and OT at code 0, except the rows of the calibrated mode. The sampled rows run 30 fixed-seed mismatch samples at tt_1v80_27, and ratio_mismatch_corners runs the same seeds at ss_1v62_m40 and ff_1v98_105. A row marked as own is the project's, beyond the specification. The search with its logic runs its 5 samples at each of the three corners. The same rows at the four crossing corners are in doc/corners.rst, from a make corners run before the fold, the load and the bias were drawn, so that report predates this design.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 |
 |---|---|---|---|---|
-| slope error, 20 to 200 uA | within 1 % | 0.086 % | -0.106 % | 0.192 % |
-| output error at 100 uA | within 2 % | 0.187 % | -0.054 % | 0.298 % |
-| transresistance at 100 uA | 1.96 to 2.04 kohm | 2.0034 kohm |  |  |
-| output error at 5 and 10 uA, worst | within 5 % | 0.42 % | 0.37 % | 0.43 % |
-| ratio sigma/mean at 100 uA | 0.5 % or less | 0.379 % |  |  |
-| ratio sigma/mean at the extreme corners (own row) | 0.5 % or less |  | 0.441 % | 0.323 % |
-| ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.057 % | 0.016 % | 0.079 % |
-| fold's 1:1 shift under 1 mV per finger pitch, worst direction (own row) | 0.05 % or less | 0.00004 % | 0.00007 % | 0.00003 % |
-| VDDA rejection at 1 MHz | 40 dB or more | 62.8 dB | 59.3 dB | 61.9 dB |
-| VDDA rejection at 1 MHz, held with margin (own row) | 45 dB or more | 62.8 dB | 59.3 dB | 61.9 dB |
-| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 37.1 dB | 33.7 dB | 35.6 dB |
-| worst VDDA rejection from 1 to 100 MHz (own row) | 30 dB or more | 35.3 dB | 30.9 dB | 34.6 dB |
-| X's capacitance to nodes that do not follow VDDA, at 1 MHz (reported) | none | 179.9 fF | 206.4 fF | 161.9 fF |
-| wake settling to 1 % at 100 uA | 2 us or less | 0.304 us | 0.516 us | 0.257 us |
-| wake settling to 1 % at 5 uA (own row) | 2 us or less | 0.98 us | 1.88 us | 0.90 us |
-| power-down current | 2 uA or less |  |  | 0.0111 uA |
-| power-down current with CAL high (own row) | 2 uA or less |  |  | 0.0084 uA |
+| slope error, 20 to 200 uA | within 1 % | 0.087 % | -0.105 % | 0.193 % |
+| output error at 100 uA | within 2 % | 0.188 % | -0.054 % | 0.301 % |
+| transresistance at 100 uA | 1.96 to 2.04 kohm | 2.0035 kohm |  |  |
+| output error at 5 and 10 uA, worst | within 5 % | 0.42 % | 0.37 % | 0.44 % |
+| ratio sigma/mean at 100 uA | 0.5 % or less | 0.359 % |  |  |
+| ratio sigma/mean at the extreme corners (own row) | 0.5 % or less |  | 0.417 % | 0.305 % |
+| ratio shift under 1 mV per pitch, worst direction | 0.1 % or less | 0.058 % | 0.017 % | 0.080 % |
+| fold's 1:1 shift under 1 mV per finger pitch, worst direction (own row) | 0.05 % or less | 0.00004 % | 0.00008 % | 0.00003 % |
+| VDDA rejection at 1 MHz | 40 dB or more | 75.0 dB | 57.1 dB | 64.6 dB |
+| VDDA rejection at 1 MHz, held with margin (own row) | 45 dB or more | 75.0 dB | 57.1 dB | 64.6 dB |
+| VDDA rejection at 100 MHz (stretch) | 20 dB or more | 39.1 dB | 35.7 dB | 38.0 dB |
+| worst VDDA rejection from 1 to 100 MHz (own row) | 30 dB or more | 34.9 dB | 34.5 dB | 34.1 dB |
+| X's capacitance to nodes that do not follow VDDA, at 1 MHz (reported) | none | 190.2 fF | 217.3 fF | 171.8 fF |
+| wake settling to 1 % at 100 uA | 2 us or less | 0.291 us | 0.528 us | 0.293 us |
+| wake settling to 1 % at 5 uA (own row) | 2 us or less | 0.95 us | 1.62 us | 0.85 us |
+| power-down current | 2 uA or less |  |  | 0.0119 uA |
+| power-down current with CAL high (own row) | 2 uA or less |  |  | 0.0086 uA |
 | quiescent current | 200 uA or less | 133 uA |  |  |
 | output noise, 1 kHz to 1 MHz (stretch) | 100 uV or less | 50.8 uV | 53.0 uV | 47.0 uV |
 | buffer phase margin, worst of three levels | 45 degrees or more | 68.8 deg | 72.1 deg | 63.9 deg |
 | margin move under 2 mV at INP | 1 degree or less | 0.002 deg | 0.017 deg | 0.010 deg |
-| bias start-up, worst of PD step and two ramps | 5 us or less | 0.46 us | 0.59 us | 0.34 us |
+| bias start-up, worst of PD step and two ramps | 5 us or less | 0.52 us | 0.63 us | 0.41 us |
 | trim step, smallest (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
 | trim step, largest (own row) | 0.25 mV or less | 0.160 mV | 0.142 mV | 0.173 mV |
 | trim step across the sign, smaller of -1 to 0 and 0 to 1 (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
@@ -91,25 +91,25 @@ The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clea
 | CMP in power-down with CAL high (own row) | 0.18 V or less | 1.2e-08 V | 9.1e-09 V | 3.3e-08 V |
 | RDY in power-down with CAL high (own row) | 0.18 V or less | 5.5e-09 V | 3.6e-09 V | 2.1e-08 V |
 | VOUT 1.9 us after PD rises during CAL (own row) | 5 mV or less | -1.9e-05 mV | -1.5e-05 mV | -2.7e-05 mV |
-| buffer offset sigma (reported, target 0.7 mV) | none | 1.80 mV |  |  |
-| residual offset after the search with its logic, largest of 5 samples (own row) | 0.3 mV or less | 0.118 mV | 0.128 mV | 0.072 mV |
+| buffer offset sigma (reported, target 0.7 mV) | none | 1.45 mV |  |  |
+| residual offset after the search with its logic, largest of 5 samples (own row) | 0.3 mV or less | 0.120 mV | 0.065 mV | 0.064 mV |
 | search from START to DONE with its logic, longest of 5 samples (own row) | 100 us or less | 39.25 us | 39.25 us | 39.25 us |
 | failed checks of the logic's testbench, 273 cases (own row) | none | 0 |  |  |
-| residual offset sigma after the search (own row) | 0.15 mV or less | 0.042 mV |  |  |
-| calibrated chain error sigma at 100 uA (own row) | 0.6 % or less | 0.593 % |  |  |
-| calibrated chain error sigma at 10 uA (own row) | 1.5 % or less | 0.78 % |  |  |
-| chain error sigma at 100 uA, untrimmed (stretch) | 0.7 % or less | 1.21 % |  |  |
-| chain error sigma at 10 uA, untrimmed (stretch) | 4 % or less | 9.2 % |  |  |
-| fold ratio sigma/mean (stretch) | 0.4 % or less | 0.420 % |  |  |
-| load resistor sigma/mean (reported) | none | 0.91 % |  |  |
-| model slope against transistors at 100 uA | within 0.3 % | 0.0001 % | -0.001 % | 0.056 % |
-| model's mirror, fold and buffer terms against their own measurements, worst | within 0.03 % | -0.0003 % | 0.0027 % | -0.0081 % |
-| model against transistors at 5 and 10 uA, worst | within 0.1 % | 0.016 % | 0.011 % | 0.026 % |
-| model's own slope error at 100 uA | within 1 % | 0.080 % | -0.095 % | 0.250 % |
-| budget's noise against its whole chain | within 1 % | 0.131 % | 0.189 % | 0.095 % |
-| budget's rejection against its whole chain at 1 MHz | within 0.5 dB | 0.053 dB | 0.021 dB | 0.0009 dB |
+| residual offset sigma after the search (own row) | 0.15 mV or less | 0.049 mV |  |  |
+| calibrated chain error sigma at 100 uA (own row) | 0.6 % or less | 0.443 % |  |  |
+| calibrated chain error sigma at 10 uA (own row) | 1.5 % or less | 0.63 % |  |  |
+| chain error sigma at 100 uA, untrimmed (stretch) | 0.7 % or less | 0.90 % |  |  |
+| chain error sigma at 10 uA, untrimmed (stretch) | 4 % or less | 7.3 % |  |  |
+| fold ratio sigma/mean (stretch) | 0.4 % or less | 0.371 % |  |  |
+| load resistor sigma/mean (reported) | none | 1.09 % |  |  |
+| model slope against transistors at 100 uA | within 0.3 % | 0.016 % | 0.019 % | -0.056 % |
+| model's mirror, fold and buffer terms against their own measurements, worst | within 0.03 % | 0.0004 % | 0.0019 % | -0.0109 % |
+| model against transistors at 5 and 10 uA, worst | within 0.1 % | 0.022 % | 0.011 % | 0.023 % |
+| model's own slope error at 100 uA | within 1 % | 0.097 % | -0.070 % | 0.138 % |
+| budget's noise against its whole chain | within 1 % | 0.130 % | 0.189 % | 0.095 % |
+| budget's rejection against its whole chain at 1 MHz | within 0.5 dB | 0.152 dB | -0.031 dB | 0.008 dB |
 
-The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread stays out of them. Before trim they miss their targets because of the buffer's offset, which sizing cut from 2.89 to about 1.6 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). After the search the residual offset is 0.042 mV, and the chain at 100 uA is left with the mirror's and the fold's gain spread, 0.593 % against its 0.6 % target. That margin is thin, and the 30-sample figure moved between 0.587 and 0.621 % with changes elsewhere in the netlist (doc/design_notes.rst, "Calibrated chain spread at 100 uA"). Over 300 samples of chain_mc, run outside CI, the mirror and the fold give 0.33 % and 0.38 %. The gain spread is a single factor that the controller can take out with a one-point correction from its ADC codes.
+The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread stays out of them. Before trim they miss their targets because of the buffer's offset, which sizing cut from 2.89 to about 1.6 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). After the search the residual offset is 0.049 mV, and the chain at 100 uA is left with the mirror's and the fold's gain spread, 0.443 % against its 0.6 % target. That margin is thin, and the 30-sample figure moved between 0.443 and 0.621 % with changes elsewhere in the netlist, since the extraction of each drawn block changes which device each seed lands on (doc/design_notes.rst, "Calibrated chain spread at 100 uA"). Over 300 samples of chain_mc, run outside CI, the mirror and the fold give 0.33 % and 0.38 %. The gain spread is a single factor that the controller can take out with a one-point correction from its ADC codes.
 
 ## Mirror array
 
@@ -159,7 +159,7 @@ The router leaves no DRC violation, and no net breaks the antenna rule. The bloc
 
 The model builds VOUT from IIN times the load's value over 2.15 and three terms: the mirror's systematic error (the output and reference stacks at different drain voltages, through OUT's conductance), the fold's 1:1 error as a line in the LOAD voltage, and the buffer's gain error from its loop gain and offset. The block benches mirror_dc, fold_dc and buffer_dc give every parameter at the same corner and current, with their real neighbours, and the model stops when a block bench's SENSE, VCASN, X or IBIAS differs from the whole chain's. The budget (aurim/budget.py) adds the blocks' noise in power and the supply paths in amplitude and phase, and takes the ratio spread from the kit's threshold mismatch weighted by each unit's gm/I, with the half unit as its own term.
 
-For the calibrated mode the model gives the trim step as 2 n UT I_trim / I_tail, with n UT the INP side's current over its gm, I_tail the tail current and I_trim XMtrim_sink's current over the 36 units of its diode, all from buffer_dc at LOAD's level. The model's bench reads these from the devices of the buffer's schematic, because a drawn buffer's devices are renumbered and its extraction adds capacitance only, which leaves the DC operating point as it is. The search keeps the largest code whose offset is not positive, so the residual offset has a mean of minus half a step, a sigma of the step over sqrt(12), and is never larger than one step. The untrimmed offset sigma comes from the kit's threshold mismatch on the input pair, the NMOS bottoms and the PMOS top sources, each weighted by its gm over the pair side's gm. The command then prints the error at its current before the search (the systematic error, and 3 sigma of the offset over VOUT) and after it (the mean with the residual in place of the offset, and 3 sigma of the residual over VOUT). At 10 uA and tt_1v80_27, `python -m aurim.model --iin 1e-5` gives a step of 0.155 mV, an offset sigma of 1.72 mV and a residual sigma of 0.045 mV, all from the model, against the 1.80 mV and 0.042 mV that the sign-off measured on the transistors over 30 samples (see Results). From the model, 3 sigma of the error at 10 uA falls from 25.8 % before the search to 0.67 % after it.
+For the calibrated mode the model gives the trim step as 2 n UT I_trim / I_tail, with n UT the INP side's current over its gm, I_tail the tail current and I_trim XMtrim_sink's current over the 36 units of its diode, all from buffer_dc at LOAD's level. The model's bench reads these from the devices of the buffer's schematic, because a drawn buffer's devices are renumbered and its extraction adds capacitance only, which leaves the DC operating point as it is. The search keeps the largest code whose offset is not positive, so the residual offset has a mean of minus half a step, a sigma of the step over sqrt(12), and is never larger than one step. The untrimmed offset sigma comes from the kit's threshold mismatch on the input pair, the NMOS bottoms and the PMOS top sources, each weighted by its gm over the pair side's gm. The command then prints the error at its current before the search (the systematic error, and 3 sigma of the offset over VOUT) and after it (the mean with the residual in place of the offset, and 3 sigma of the residual over VOUT). At 10 uA and tt_1v80_27, `python -m aurim.model --iin 1e-5` gives a step of 0.155 mV, an offset sigma of 1.72 mV and a residual sigma of 0.045 mV, all from the model, against the 1.45 mV and 0.049 mV that the sign-off measured on the transistors over 30 samples (see Results). From the model, 3 sigma of the error at 10 uA falls from 25.8 % before the search to 0.67 % after it.
 
 In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % of the transistors' (model_agreement), each term within 0.03 % of its own transistor measurement, the model within 0.1 % of the transistors at 5 and 10 uA, and the budget's noise and rejection against its own whole-chain run. The trim bench holds the model's step, from the same equation at code 0, within 5 % of its own mean step from code -64 to 63 (trim_model_step). It sweeps the codes on the run's cells and reads the first stage at code 0 from the devices of the buffer's schematic, like the model's bench. With `signoff sim signoff/aurim.toml trim` at each corner, on the buffer's schematic and the extracted mirror, the model's step is 0.158, 0.140 and 0.171 mV against 0.160, 0.142 and 0.173 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, 1.0 % low at all three.
 
