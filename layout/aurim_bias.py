@@ -2,11 +2,11 @@
 
 import math
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from layout.kit import IMPLANTS, VIA1, VIA2, Canvas, cap_mim_m3_1, mos_device, res_high_po, tap_strip  # noqa: E402
+from layout.kit import (IMPLANTS, VIA1, VIA2, WiredCanvas, cap_mim_m3_1, mos_device, res_high_po,  # noqa: E402
+                        schematic_devices, tap_strip)
 
 GDS = pathlib.Path("build/gds/aurim_bias.gds")
 NETLIST = pathlib.Path("spice/aurim_bias.spice")
@@ -58,59 +58,13 @@ RISER_CLEARANCE = 1500
 # tracks of the rail that it must follow, and with no riser beside its own
 QUIET = {"VCASN": "VSS", "VCASP": "VDDA"}
 
-SPACING = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
 PORTS = ("PD", "TRACK", "VCASN", "VCASP", "IBIAS", "PD_BUF", "PD_B", "CLAMP", "RDY", "SENSE", "VBP", "HOLD",
          "VDDA", "VSS")
 
 
-class WiredCanvas(Canvas):
-    """A canvas that keeps the net of each metal box, so that the script can refuse its own shorts."""
-
-    def __init__(self, name):
-        super().__init__(name)
-        self.net = None
-        self.metal = []
-
-    def on(self, net):
-        self.net = net
-        return self
-
-    def box(self, layer, x1, y1, x2, y2):
-        super().box(layer, x1, y1, x2, y2)
-        if layer in SPACING:
-            self.metal.append([layer, self.net, (x1, y1, x2, y2)])
-
-    def retag(self, box, net, layer="met1"):
-        """Give the box that a device drew on layer its terminal's net."""
-        for item in self.metal:
-            if item[0] == layer and item[2] == tuple(box):
-                item[1] = net
-
-    def check_shorts(self):
-        """Raise if boxes of two nets on one metal come closer than its spacing."""
-        for layer, space in SPACING.items():
-            boxes = sorted((box, net) for name, net, box in self.metal if name == layer)
-            for index, (box, net) in enumerate(boxes):
-                for other, other_net in boxes[index + 1:]:
-                    if other[0] >= box[2] + space:
-                        break
-                    if other_net != net and other[1] < box[3] + space and box[1] < other[3] + space:
-                        raise ValueError(f"{layer}: {net} at {box} and {other_net} at {other} are too close")
-
-
 def devices():
     """Devices of the schematic as {name: (model, nets, width, length)}, sizes in nm."""
-    found = {}
-    body = NETLIST.read_text().split(".subckt", 1)[1]
-    for line in body.splitlines()[1:]:
-        words = line.split("$")[0].split()
-        if not words or not words[0].startswith("X"):
-            continue
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        size = dict(re.findall(r"\b(w|l)=([\d.]+)", line.lower()))
-        found[words[0]] = (model, words[1:words.index(model)], round(float(size["w"]) * 1000),
-                           round(float(size["l"]) * 1000))
-    return found
+    return schematic_devices(NETLIST)
 
 
 def via_stack(canvas, net, x, y1, y2, from_met1):

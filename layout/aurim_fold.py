@@ -2,13 +2,12 @@
 
 import math
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from aurim import fold_fingers  # noqa: E402
-from layout.kit import (GATE_PAD, IMPLANTS, LICON, MCON, VIA1, VIA2, Canvas, cap_mim_m3_1,  # noqa: E402
-                        finger_pitch, mos_device, mos_finger, tap_strip)
+from layout.kit import (GATE_PAD, IMPLANTS, LICON, MCON, VIA1, VIA2, WiredCanvas, cap_mim_m3_1,  # noqa: E402
+                        finger_pitch, mos_device, mos_finger, schematic_devices, tap_strip)
 
 GDS = pathlib.Path("build/gds/aurim_fold.gds")
 NETLIST = pathlib.Path("spice/aurim_fold.spice")
@@ -66,54 +65,9 @@ SPACING = {"met1": 140, "met2": 140, "met3": 300}
 PORTS = ("X", "LOAD", "VCASP", "PD_B", "VBP", "HOLD", "VDDA", "VSS")
 
 
-class WiredCanvas(Canvas):
-    """A canvas that keeps the net of each metal box, so that the script can refuse its own shorts."""
-
-    def __init__(self, name):
-        super().__init__(name)
-        self.net = None
-        self.metal = []
-        self.drops = []
-
-    def on(self, net):
-        self.net = net
-        return self
-
-    def box(self, layer, x1, y1, x2, y2):
-        super().box(layer, x1, y1, x2, y2)
-        if layer in SPACING:
-            self.metal.append([layer, self.net, (x1, y1, x2, y2)])
-
-    def retag(self, box, net):
-        """Give the met1 box that a device drew its terminal's net."""
-        for item in self.metal:
-            if item[0] == "met1" and item[2] == tuple(box):
-                item[1] = net
-
-    def check_shorts(self):
-        """Raise if boxes of two nets on one metal come closer than its spacing."""
-        for layer, space in SPACING.items():
-            boxes = sorted((box, net) for name, net, box in self.metal if name == layer)
-            for index, (box, net) in enumerate(boxes):
-                for other, other_net in boxes[index + 1:]:
-                    if other[0] >= box[2] + space:
-                        break
-                    if other_net != net and other[1] < box[3] + space and box[1] < other[3] + space:
-                        raise ValueError(f"{layer}: {net} at {box} and {other_net} at {other} are too close")
-
-
 def devices():
     """Devices of the fold's schematic other than the mains, as {name: (model, nets, width, length)}, sizes in nm."""
-    found = {}
-    body = NETLIST.read_text().split(".subckt", 1)[1]
-    for line in body.splitlines()[1:]:
-        words = line.split("$")[0].split()
-        if not words or not words[0].startswith("X") or re.match(r"X(MD|MO|DUMMY)_", words[0]):
-            continue
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        size = dict(re.findall(r"\b(w|l)=([\d.]+)", line.lower()))
-        found[words[0]] = (model, words[1:words.index(model)], round(float(size["w"]) * 1000), round(float(size["l"]) * 1000))
-    return found
+    return schematic_devices(NETLIST, r"X(MD|MO|DUMMY)_")
 
 
 def via_stack(canvas, net, x, y1, y2, from_met1):
@@ -365,7 +319,8 @@ def shield_above(canvas, trunks, low):
 
 
 def draw():
-    canvas = WiredCanvas("aurim_fold")
+    canvas = WiredCanvas("aurim_fold", SPACING)
+    canvas.drops = []
     table = devices()
 
     # Trunks right of the small devices, and the devices' left edge

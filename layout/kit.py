@@ -1,5 +1,8 @@
 """Layout canvas of the AURIM blocks"""
 
+import pathlib
+import re
+
 import klayout.db as db
 
 LAYERS = {
@@ -180,3 +183,60 @@ def tap_strip(canvas, kind, x1, x2, y1, y2):
     canvas.box("tap", x1, y1, x2, y2)
     canvas.box(IMPLANTS[kind][1], x1 - 125, y1 - 125, x2 + 125, y2 + 125)
     return contact_row(canvas, x1 + 120, x2 - 120, (y1 + 120, y2 - 120))
+
+
+# Wired canvas
+
+# Least spacing in nm of two nets' boxes on each metal that a wired canvas checks
+SPACING = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+
+
+class WiredCanvas(Canvas):
+    """A canvas that keeps the net of each metal box, so that a script can refuse its own shorts."""
+
+    def __init__(self, name, spacing=SPACING):
+        super().__init__(name)
+        self.spacing = spacing
+        self.net = None
+        self.metal = []
+
+    def on(self, net):
+        self.net = net
+        return self
+
+    def box(self, layer, x1, y1, x2, y2):
+        super().box(layer, x1, y1, x2, y2)
+        if layer in self.spacing:
+            self.metal.append([layer, self.net, (x1, y1, x2, y2)])
+
+    def retag(self, box, net, layer="met1"):
+        """Give the box that a device drew on layer its terminal's net."""
+        for item in self.metal:
+            if item[0] == layer and item[2] == tuple(box):
+                item[1] = net
+
+    def check_shorts(self):
+        """Raise if boxes of two nets on one metal come closer than its spacing."""
+        for layer, space in self.spacing.items():
+            boxes = sorted((box, net) for name, net, box in self.metal if name == layer)
+            for index, (box, net) in enumerate(boxes):
+                for other, other_net in boxes[index + 1:]:
+                    if other[0] >= box[2] + space:
+                        break
+                    if other_net != net and other[1] < box[3] + space and box[1] < other[3] + space:
+                        raise ValueError(f"{layer}: {net} at {box} and {other_net} at {other} are too close")
+
+
+def schematic_devices(netlist, skip=None):
+    """Devices of a block's schematic as {name: (model, nets, width, length)}, sizes in nm, less those that skip matches."""
+    found = {}
+    body = pathlib.Path(netlist).read_text().split(".subckt", 1)[1]
+    for line in body.splitlines()[1:]:
+        words = line.split("$")[0].split()
+        if not words or not words[0].startswith("X") or (skip and re.match(skip, words[0])):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        size = dict(re.findall(r"\b(w|l)=([\d.]+)", line.lower()))
+        found[words[0]] = (model, words[1:words.index(model)], round(float(size["w"]) * 1000),
+                           round(float(size["l"]) * 1000))
+    return found
