@@ -166,7 +166,7 @@ def trim_step(side_current, side_gm, unit_current, tail_current):
         "tail_current", tail_current)
 
 
-# The search keeps the largest code whose offset is not positive, so the residual is uniform on (-step, 0].
+# Take the residual as uniform over the step below zero, (-step, 0].
 
 # mean = -step / 2
 def residual_mean(step):

@@ -177,7 +177,7 @@ The search of mismatch sample 1 at tt_1v80_27 with 10 uA in, with aurim_cal in d
      - 74 clocks
      - 37 us
 
-CMP passes a two-stage synchroniser, so it must decide within BIT_CLOCKS less two and a half clocks of a new trial code, 3.75 us at 2 MHz, which is more than the slowest decision time under Figures at three corners. The logic's testbench holds this with a comparator model that decides in 3.75 us. If you clock aurim_cal faster, raise BIT_CLOCKS so that this still holds, and keep EXIT_CLOCKS longer than the exit settling.
+CMP passes a two-stage synchroniser, so it must decide within BIT_CLOCKS less two and a half clocks of a new trial code, 3.75 us at 2 MHz, which is more than the decision times under Figures at three corners for a step from 0.1 mV on the other side of the trip. A trial that follows one far on the other side, as most trials of a search do, decides more slowly, so keep a margin over these figures when you raise the clock. The logic's testbench holds this with a comparator model that decides in 3.75 us. If you clock aurim_cal faster, raise BIT_CLOCKS so that this still holds, and keep EXIT_CLOCKS longer than the exit settling.
 
 Offset after the search
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of AURIM went through four design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), one of the plan for the drawn array and the model (findings 13 to 17), one of the plan for the wake at every input and the calibrated mode (findings 18 to 22), and one of the plan for drawing the whole macro (findings 23 to 27). A review repair (R1 to R10) is a fault that was found by running a landed design on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
+The plan of AURIM went through four design reviews, recorded in the AURIM design review document: one of the plan before design work began (findings 1 to 12), one of the plan for the drawn array and the model (findings 13 to 17), one of the plan for the wake at every input and the calibrated mode (findings 18 to 22), and one of the plan for drawing the whole macro (findings 23 to 27). A review repair (R1 to R11) is a fault that was found by running a landed design on a clean clone. Case A was added to the first round when the plan was read again, and cases M1 to M5 say what the model leaves out and how far it was seen to disagree.
 
 The column "Checked by" says how the failing case itself was confirmed in this project. "Run" means that a bench or test named in the last column showed it, "reading" means that it was confirmed by reading the plan, the netlists, the kit's model cards or the sign-off tool's help, with no simulation. The last column names the run that covers the fix. Unless a row says otherwise, its figures come from ``signoff run signoff/aurim.toml`` with the mirror array extracted and every other block as its schematic. The rows of findings 23 to 26 and repairs R9 and R10 come from the run of .ci/run on 2026-12-26, with the array, the fold and the load extracted.
 
@@ -240,6 +240,12 @@ Findings and repairs
      - The operating points with CAL high run at a relative tolerance of 1e-5 with ngspice's noopiter option, which goes straight to gmin stepping, and the transients run at 1e-6 as before.
      - run
      - cal_decision at the three corners with no fallback: the decision time is 1.71, 2.24 and 0.99 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, within 1.2 ns of the times before.
+   * - R11
+     - The README and datasheet stated the 5 uA wake, CMP's decision time and the residual's sign more widely than their runs hold.
+     - minor
+     - Each statement was narrowed, with no circuit change.
+     - reading
+     - None, documents only.
    * - M1
      - The DC model is not independent of the transistors: its block benches run the same subcircuits at the chain's own node voltages, so its agreement shows the split into terms and the equations, not separate physics.
      - moderate

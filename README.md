@@ -38,7 +38,7 @@ The buffer can find and cancel its own input offset. While CAL is high and PD is
 
 VOUT is not valid while CAL is high, and it needs up to the exit settling time after CAL falls. The search must wait for RDY after a wake. The macro ignores CAL while PD is high, and CMP and RDY are low in power-down, so a search that runs into a power-down reads no decision. The trim step follows absolute temperature, and a code found at one temperature leaves a part of the offset at another. Search at power-on and whenever the die temperature has moved by 20 K or more since the last search. Do not search at every wake, since the code holds across power-down.
 
-The search's logic is aurim_cal (rtl/aurim_cal.sv), synthesisable SystemVerilog for the processor's always-on 1.8 V domain. It runs at a 2 MHz clock and gives each bit 10 clocks (5 us), against a decision time of 2.24 us at ss_1v62_m40. CMP, PD and RDY each pass a two-stage synchroniser, which leaves 3.75 us of each bit for CMP to settle. A search takes 78 clocks (39.25 us from START rising to DONE rising), of which CAL is high for 74 clocks and the last 4 clocks let VOUT settle after CAL falls.
+The search's logic is aurim_cal (rtl/aurim_cal.sv), synthesisable SystemVerilog for the processor's always-on 1.8 V domain. It runs at a 2 MHz clock and gives each bit 10 clocks (5 us), against a decision time of 2.24 us at ss_1v62_m40 for a step from 0.1 mV on the other side of the trip. A trial that follows one far on the other side, as most trials of a search do, decides more slowly, so keep a margin over this figure when you raise the clock. CMP, PD and RDY each pass a two-stage synchroniser, which leaves 3.75 us of each bit for CMP to settle. A search takes 78 clocks (39.25 us from START rising to DONE rising), of which CAL is high for 74 clocks and the last 4 clocks let VOUT settle after CAL falls.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -51,7 +51,7 @@ The search's logic is aurim_cal (rtl/aurim_cal.sv), synthesisable SystemVerilog 
 | DONE | output | high after a complete search, until the next accepted START |
 | BUSY | output | high from the accepted START until the search ends or is aborted |
 
-PD rising or RDY falling during a search aborts it: CAL falls, OT returns to the last good code from a shadow register, DONE stays low and BUSY falls. The code holds across a power-down of the macro. The search ends at the largest code whose offset is not positive, so the residual lies between one step below zero and zero.
+PD rising or RDY falling during a search aborts it: CAL falls, OT returns to the last good code from a shadow register, DONE stays low and BUSY falls. The code holds across a power-down of the macro. The search ends at the highest code at which CMP still reads a negative offset, so the residual lies within about one trim step and is negative on average.
 
 ## Results
 
@@ -86,7 +86,7 @@ The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clea
 | trim step across the sign, smaller of -1 to 0 and 0 to 1 (own row) | 0.1 mV or more | 0.159 mV | 0.141 mV | 0.172 mV |
 | trim range, smaller end (own row) | 6 mV or more | 10.06 mV | 8.92 mV | 10.87 mV |
 | model's trim step against the trim bench's mean step (own row) | within 5 % | -1.03 % | -0.95 % | -1.05 % |
-| CMP decision at 0.1 mV from the opposite side (own row) | 5 us or less | 1.71 us | 2.24 us | 0.99 us |
+| CMP decision at 0.1 mV, from 0.1 mV on the other side (own row) | 5 us or less | 1.71 us | 2.24 us | 0.99 us |
 | VOUT within 1 % after CAL falls, 100 uA (own row) | 2 us or less | 0.38 us | 0.57 us | 0.25 us |
 | CMP in power-down with CAL high (own row) | 0.18 V or less | 1.2e-08 V | 9.1e-09 V | 3.3e-08 V |
 | RDY in power-down with CAL high (own row) | 0.18 V or less | 5.5e-09 V | 3.6e-09 V | 2.1e-08 V |
@@ -108,6 +108,8 @@ The figures come from `signoff run signoff/aurim.toml`, run by .ci/run in a clea
 | model's own slope error at 100 uA | within 1 % | 0.097 % | -0.070 % | 0.138 % |
 | budget's noise against its whole chain | within 1 % | 0.130 % | 0.189 % | 0.095 % |
 | budget's rejection against its whole chain at 1 MHz | within 0.5 dB | 0.152 dB | -0.031 dB | 0.008 dB |
+
+The wake rows use nominal devices. With mismatch at ss_1v62_m40 the 5 uA wake was seen to take longer than 2 us, so allow more time before you sample a small current after a wake.
 
 The chain rows judge VOUT against each sample's own load value, with the load current metered, so the load's own spread stays out of them. Before trim they miss their targets because of the buffer's offset, which sizing cut from 2.89 to about 1.6 mV but not to the 0.7 mV target (doc/design_notes.rst, "Buffer offset"). After the search the residual offset is 0.049 mV, and the chain at 100 uA is left with the mirror's and the fold's gain spread, 0.443 % against its 0.6 % target. That margin is thin, and the 30-sample figure moved between 0.443 and 0.621 % with changes elsewhere in the netlist, since the extraction of each drawn block changes which device each seed lands on (doc/design_notes.rst, "Calibrated chain spread at 100 uA"). Over 300 samples of chain_mc, run outside CI, the mirror and the fold give 0.33 % and 0.38 %. The gain spread is a single factor that the controller can take out with a one-point correction from its ADC codes.
 
@@ -159,7 +161,7 @@ The router leaves no DRC violation, and no net breaks the antenna rule. The bloc
 
 The model builds VOUT from IIN times the load's value over 2.15 and three terms: the mirror's systematic error (the output and reference stacks at different drain voltages, through OUT's conductance), the fold's 1:1 error as a line in the LOAD voltage, and the buffer's gain error from its loop gain and offset. The block benches mirror_dc, fold_dc and buffer_dc give every parameter at the same corner and current, with their real neighbours, and the model stops when a block bench's SENSE, VCASN, X or IBIAS differs from the whole chain's. The budget (aurim/budget.py) adds the blocks' noise in power and the supply paths in amplitude and phase, and takes the ratio spread from the kit's threshold mismatch weighted by each unit's gm/I, with the half unit as its own term.
 
-For the calibrated mode the model gives the trim step as 2 n UT I_trim / I_tail, with n UT the INP side's current over its gm, I_tail the tail current and I_trim XMtrim_sink's current over the 36 units of its diode, all from buffer_dc at LOAD's level. The model's bench reads these from the devices of the buffer's schematic, because a drawn buffer's devices are renumbered and its extraction adds capacitance only, which leaves the DC operating point as it is. The search keeps the largest code whose offset is not positive, so the residual offset has a mean of minus half a step, a sigma of the step over sqrt(12), and is never larger than one step. The untrimmed offset sigma comes from the kit's threshold mismatch on the input pair, the NMOS bottoms and the PMOS top sources, each weighted by its gm over the pair side's gm. The command then prints the error at its current before the search (the systematic error, and 3 sigma of the offset over VOUT) and after it (the mean with the residual in place of the offset, and 3 sigma of the residual over VOUT). At 10 uA and tt_1v80_27, `python -m aurim.model --iin 1e-5` gives a step of 0.155 mV, an offset sigma of 1.72 mV and a residual sigma of 0.045 mV, all from the model, against the 1.45 mV and 0.049 mV that the sign-off measured on the transistors over 30 samples (see Results). From the model, 3 sigma of the error at 10 uA falls from 25.8 % before the search to 0.67 % after it.
+For the calibrated mode the model gives the trim step as 2 n UT I_trim / I_tail, with n UT the INP side's current over its gm, I_tail the tail current and I_trim XMtrim_sink's current over the 36 units of its diode, all from buffer_dc at LOAD's level. The model's bench reads these from the devices of the buffer's schematic, because a drawn buffer's devices are renumbered and its extraction adds capacitance only, which leaves the DC operating point as it is. The model takes the residual as spread evenly over the step below zero, with a mean of minus half a step and a sigma of the step over sqrt(12). The untrimmed offset sigma comes from the kit's threshold mismatch on the input pair, the NMOS bottoms and the PMOS top sources, each weighted by its gm over the pair side's gm. The command then prints the error at its current before the search (the systematic error, and 3 sigma of the offset over VOUT) and after it (the mean with the residual in place of the offset, and 3 sigma of the residual over VOUT). At 10 uA and tt_1v80_27, `python -m aurim.model --iin 1e-5` gives a step of 0.155 mV, an offset sigma of 1.72 mV and a residual sigma of 0.045 mV, all from the model, against the 1.45 mV and 0.049 mV that the sign-off measured on the transistors over 30 samples (see Results). From the model, 3 sigma of the error at 10 uA falls from 25.8 % before the search to 0.67 % after it.
 
 In the sign-off, the model bench holds the model's slope at 100 uA within 0.3 % of the transistors' (model_agreement), each term within 0.03 % of its own transistor measurement, the model within 0.1 % of the transistors at 5 and 10 uA, and the budget's noise and rejection against its own whole-chain run. The trim bench holds the model's step, from the same equation at code 0, within 5 % of its own mean step from code -64 to 63 (trim_model_step). It sweeps the codes on the run's cells and reads the first stage at code 0 from the devices of the buffer's schematic, like the model's bench. With `signoff sim signoff/aurim.toml trim` at each corner, on the buffer's schematic and the extracted mirror, the model's step is 0.158, 0.140 and 0.171 mV against 0.160, 0.142 and 0.173 mV at tt_1v80_27, ss_1v62_m40 and ff_1v98_105, 1.0 % low at all three.
 
